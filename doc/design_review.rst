@@ -1,0 +1,123 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  Review findings and the runs that cover them
+.. ---------------------------------------------------------------------------
+
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+requirements and the plan. Each finding below was shown with a failing case
+and the plan was changed for it. The last column names the test or run of
+this project that covers the finding. A second set of cases, found later by
+reading the plan and the specification, follows as S1 to S4.
+
+The table below lists every finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Offset at 200 mV, ss, 1.62 V, -40 C: a 16 um2 lvt pair gives 3.9 mV,
+       about 26 of 40 seeds inside 2 deg.
+     - serious
+     - Input pair of 1000 um2 each, sinks and sources sized for mismatch.
+     - Row offset, 40 seeds at the slow corner on the OTA schematic.
+   * - R2
+     - With a fixed I cell the range is bounded by gain times swing, 47.7 deg
+       at typical and about 40 deg at fast.
+     - serious
+     - Range set by the Q to I current ratio of 1.4 through matched mirrors,
+       full steering within 0.2 V of VREF.
+     - Rows shifter_range and shifter_amplitude at every corner.
+   * - R3
+     - A 0.20 V output floor needs weak-inversion sinks that break the offset
+       row, while sinks sized for offset leave the floor near VREF.
+     - serious
+     - Write window 0.30 V to 0.75 V with VREF at 0.525 V.
+     - Rows window_low and window_high (window bench at the slow corner),
+       and shifter_range over the same window.
+   * - R4
+     - Timing the step to the absolute residual never enters the 1 deg band
+       when the static error is 1.2 deg.
+     - serious
+     - Settling and overshoot taken against the final value, the mean of
+       the last 100 ns of a 1.2 us record; a miss prints more than 600 ns.
+     - Rows lock_time, lock_overshoot and loop_stability; the step tests of
+       the measurement library.
+   * - R5
+     - Three whole-circuit benches at three corners and the fault reruns
+       exceed the CI time.
+     - serious
+     - Codes locked from 7 down, the step bench runs the preset and code 7
+       only, sine LO and REF, faults aimed at the shifter rows.
+     - CPU time of each bench in the README; the time of the CI run.
+   * - R6
+     - At ss, 1.62 V, -40 C a 0.9 V LO bias pulls the Q-cell mirrors to
+       0.0 V to 0.2 V at the LO crossings.
+     - serious
+     - LO bias near 1.15 V, shifter common mode near 1.29 V, lvt CML pair.
+     - The shifter bench prints tail_margin_mv, the smallest tail margin at
+       the LO crossings.
+   * - R7
+     - At 0.45 V common mode a pfet_01v8 input leaves no tail headroom.
+     - moderate
+     - VCM 0.40 V and a pfet_01v8_lvt input pair.
+     - Row offset and residual_full at the slow corner.
+   * - R8
+     - A start-up figure taken from 90% of a 10 us ramp can be negative, or
+       follow the ramp.
+     - moderate
+     - Larger of a 50 ns ramp and the end of a 100 us ramp, 0 when already
+       in band.
+     - Row bias_startup at every corner and the bias check of each bench.
+   * - R9
+     - OTA enabled across a select change shares about 50 mV, near 14 deg,
+       into the next entry.
+     - moderate
+     - OTA_EN low in every break and settle cycle.
+     - Icarus testbench of the sequencer; revisit windows of the loop
+       bench; row enable_charge.
+   * - R10
+     - Code 3 sat at 200 mV; revisit read late; switch resistance; model
+       terms; route estimates.
+     - minor
+     - Code picked from the measured feedback; a window before OTA_EN
+       rises; switch of 10/0.5; route estimates kept at the top level.
+     - Loop bench (low_code, held windows); droop bench; the model is not
+       built yet and is listed as pending.
+   * - S1
+     - A bias that never starts carries only leakage, which is also its
+       final value, so the start-up figure reads 0 us.
+     - serious
+     - The current is timed against the healthy operating point at full
+       supply of the same corner; a ramp that never reaches it fails.
+     - Row bias_startup; time_to_band tests of the measurement library.
+   * - S2
+     - Droop converted at a window end, where the shifter slope is nearly
+       zero, reads almost 0 deg.
+     - serious
+     - The drift is converted by the largest slope anywhere in the write
+       window, simulated in the same bench.
+     - Row hold_droop (droop bench).
+   * - S3
+     - Code changes every three clocks average the stored corrections
+       through the bus charge sharing.
+     - serious
+     - A new CODE_IN is taken only after OTA_EN has been high for
+       MIN_REFRESH_CYCLES (15).
+     - Icarus testbench (CODE_IN changing every clock); loop bench, whose
+       codes 3 and 7 alternate every three clocks before they are judged.
+   * - S4
+     - The step rows pass when the loop stops short of lock, because the
+       phase is steady there.
+     - serious
+     - Both step figures fail unless the final phase is within 1 deg of the
+       locked phase before the step.
+     - Rows lock_time, lock_overshoot and step_return; the step tests of the
+       measurement library.

@@ -1,0 +1,163 @@
+// ============================================================================
+// sequencer.sv    Storage array start-up and code sequencing
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module sequencer #(
+    parameter int PRESET_CYCLES      = 3,
+    parameter int SETTLE_CYCLES      = 2,
+    // Code 3 locks with a time constant near 60 ns, so 20 cycles (400 ns)
+    // take a 10 degree preset error well below 0.1 degree.
+    parameter int LOCK_CYCLES        = 20,
+    // A revisit shares the 150 fF bus with the 2 pF entry and moves it by
+    // about 7% of their difference. 15 cycles (300 ns, five time constants
+    // of code 3) of refresh restore the entry before the next code may take
+    // the bus.
+    parameter int MIN_REFRESH_CYCLES = 15
+) (
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic       CAL_START,
+    input  logic [2:0] CODE_IN,
+    output logic [2:0] CODE,
+    output logic       CAL_DONE,
+    output logic [7:0] SEL,
+    output logic       PRESET,
+    output logic       OTA_EN
+);
+
+    // ------------------------------------------------------------------------
+    // State and counter
+    // ------------------------------------------------------------------------
+
+    typedef enum logic [2:0] {
+        IDLE,
+        PRESET_HOLD,
+        BREAK,
+        SETTLE,
+        CHARGE
+    } state_t;
+
+    // Wide enough for the longest of the four counts
+    localparam int COUNT_WIDTH = $clog2(PRESET_CYCLES + SETTLE_CYCLES + LOCK_CYCLES + MIN_REFRESH_CYCLES + 1);
+
+    state_t                 state;
+    logic [COUNT_WIDTH-1:0] count;
+    logic                   presetting;
+    logic [2:0]             target;
+
+    // Cycles spent in the present state
+    logic count_done;
+
+    always_comb begin
+        case (state)
+            PRESET_HOLD: count_done = count >= COUNT_WIDTH'(PRESET_CYCLES);
+            SETTLE:      count_done = count >= COUNT_WIDTH'(SETTLE_CYCLES);
+            CHARGE:      count_done = CAL_DONE ? count >= COUNT_WIDTH'(MIN_REFRESH_CYCLES)
+                                               : count >= COUNT_WIDTH'(LOCK_CYCLES);
+            default:     count_done = 1'b0;
+        endcase
+    end
+
+    // ------------------------------------------------------------------------
+    // Sequence
+    // ------------------------------------------------------------------------
+
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            state      <= IDLE;
+            count      <= '0;
+            presetting <= 1'b0;
+            target     <= 3'd0;
+            CODE       <= 3'd0;
+            CAL_DONE   <= 1'b0;
+            SEL        <= 8'd0;
+            PRESET     <= 1'b0;
+            OTA_EN     <= 1'b0;
+        end else begin
+            case (state)
+
+                IDLE: begin
+                    if (CAL_START) begin
+                        state      <= PRESET_HOLD;
+                        count      <= COUNT_WIDTH'(1);
+                        presetting <= 1'b1;
+                        CODE       <= 3'd0;
+                        SEL        <= 8'd1;
+                        PRESET     <= 1'b1;
+                    end
+                end
+
+                PRESET_HOLD: begin
+                    if (count_done) begin
+                        state  <= BREAK;
+                        SEL    <= 8'd0;
+                        PRESET <= 1'b0;
+                    end else begin
+                        count <= count + 1'b1;
+                    end
+                end
+
+                // Every select and OTA_EN are low here for exactly one cycle
+                BREAK: begin
+                    count <= COUNT_WIDTH'(1);
+                    if (presetting && CODE != 3'd7) begin
+                        state  <= PRESET_HOLD;
+                        CODE   <= CODE + 1'b1;
+                        SEL    <= 8'd1 << (CODE + 1'b1);
+                        PRESET <= 1'b1;
+                    end else if (presetting) begin
+                        state      <= SETTLE;
+                        presetting <= 1'b0;
+                        CODE       <= 3'd7;
+                        SEL        <= 8'h80;
+                    end else if (!CAL_DONE) begin
+                        state <= SETTLE;
+                        CODE  <= CODE - 1'b1;
+                        SEL   <= 8'd1 << (CODE - 1'b1);
+                    end else begin
+                        state <= SETTLE;
+                        CODE  <= target;
+                        SEL   <= 8'd1 << target;
+                    end
+                end
+
+                SETTLE: begin
+                    if (count_done) begin
+                        state  <= CHARGE;
+                        count  <= COUNT_WIDTH'(1);
+                        OTA_EN <= 1'b1;
+                    end else begin
+                        count <= count + 1'b1;
+                    end
+                end
+
+                // Lock dwell during calibration, refresh in operation
+                CHARGE: begin
+                    // The code that ends the refresh is the one selected
+                    // next, even if CODE_IN moves during the break.
+                    if (count_done && (!CAL_DONE || CODE_IN != CODE)) begin
+                        state  <= BREAK;
+                        target <= CODE_IN;
+                        SEL    <= 8'd0;
+                        OTA_EN <= 1'b0;
+                        if (CODE == 3'd0)
+                            CAL_DONE <= 1'b1;
+                    end else if (!count_done) begin
+                        count <= count + 1'b1;
+                    end
+                end
+
+                default: begin
+                    state  <= IDLE;
+                    SEL    <= 8'd0;
+                    PRESET <= 1'b0;
+                    OTA_EN <= 1'b0;
+                end
+
+            endcase
+        end
+    end
+
+endmodule
