@@ -35,7 +35,54 @@ array and locks the codes one by one at start-up.
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below come from the signoff run in CI of commit 7e5cee6, on the
+schematics with estimated wire loads (no block is drawn yet), at the corners tt
+(1.80 V, 27 C), slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V, 85 C). Each
+figure is the worst over the corners the row names.
+
+| Row | Limit | Figure | Corner | Status |
+|---|---|---|---|---|
+| function_tt, worst residual of the codes with at least 200 mV | at most 3 deg | 0.74 deg | tt | met |
+| function, the same at every corner | at most 3 deg | 1.11 deg | slow | met |
+| residual_low, lowest code with at least 200 mV (code 3) | at most 3 deg | 1.11 deg | slow | met |
+| residual_full, code 7 | at most 3 deg | 0.51 deg | slow | met |
+| residual_low_stretch | at most 1 deg | 0.74 deg | tt | met (stretch) |
+| residual_full_stretch | at most 1 deg | 0.44 deg | tt | met (stretch) |
+| offset, within 2 deg at 200 mV | 38 of 40 seeds | 38 of 40 | slow | met, no margin |
+| lock_time, 30 deg step at code 7 | at most 600 ns | 233 ns | slow | met |
+| lock_overshoot | at most 20% | 20.5% | slow | not met, pending |
+| loop_stability, every corner | at most 20% | 20.5% (7.1% fast, 12.6% tt) | slow | not met, pending |
+| hold_droop, 20 us at 85 C | at most 1 deg | 0.048 deg | fast | met on the schematic; the row asks for the extracted array |
+| shifter_range | at least 45 deg | 53.9 deg | fast | met |
+| shifter_amplitude | at most 3.5 dB | 0.55 dB | slow | met |
+| supply_current | at most 5 mA | 2.94 mA | tt | met |
+| bias_startup | at most 5 us | 2.79 us | slow | met |
+| model_residual, model_agreement | | | | the model is not built yet |
+| sequencer_bench, sequencer_reset, flow_* | | | | the flow and its bench are not built yet |
+
+The project adds rows of its own, listed below.
+
+| Row | Limit | Figure | Corner | Status |
+|---|---|---|---|---|
+| window_low, OTA writes the window bottom | at most 0.30 V | 0.096 V | slow | met |
+| window_high, OTA writes the window top | at least 0.75 V | 0.88 V | slow | met |
+| enable_charge, OTA enable edge on the bus | at most 50 fC | 22.5 fC | fast | met |
+| array_pattern, entries read more than 2 mV off | 0 | 0 | every corner | met |
+| step_return, phase after the step against the lock before it | at most 1 deg | 0.07 deg | slow | met |
+
+The residual phase of every code at the typical corner, from the same run, is
+given below. Codes 0 to 2 give less than 200 mV of feedback and are shown only.
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| feedback (mV) | 59 | 119 | 178 | 238 | 297 | 356 | 415 | 474 |
+| residual (deg) | 2.02 | 0.01 | 0.01 | 0.74 | 0.12 | 0.27 | 0.24 | 0.44 |
+
+The curves below were written from the raw files of that run.
+
+![Residual phase and CTRL bus through calibration and revisits](doc/img/loop_tt.png)
+
+![Phase shifter phase and amplitude across the write window](doc/img/shifter_tt.png)
 
 ## 3. Pins
 
@@ -105,7 +152,22 @@ Each bench is a plain ngspice deck in benches/, and a Python script reads its
 waveforms where meas is not enough. The measurement code is in measure/ and is
 tested in tests/. The table below gives the CPU time of one run of each bench.
 
-CPU_TABLE
+| Bench | Runs | CPU minutes a run | Plan |
+|---|---|---|---|
+| loop | 3 corners | 28 to 30 | 10 |
+| step | 3 corners | 7.4 to 10.3 | 3 |
+| offset | 40 seeds at slow | 0.11, 4.4 for the 40 | 0.5 for the 40 |
+| shifter | 3 corners | 0.26 | 2 |
+| droop | fast | 0.6 | 3 |
+| startup | 3 corners | 0.07 | 1 |
+| window | 3 corners | 0.4 to 0.7 | |
+| array | 3 corners | 0.1 | |
+
+The whole signoff run took 32 minutes on 8 cores in CI, and the fault rerun 17
+seconds. The loop and step benches run three to four times over their plan,
+because ngspice rejects about a third of its time points whenever an XSPICE
+bridge is in the circuit, as the d_cosim sequencer needs. The offset bench
+needs 250 ns a seed for the OTA's mirror pole to settle.
 
 ### 5.3 Open items
 
