@@ -7,7 +7,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. Each finding below was shown with a failing case
-and the plan was changed for it. The last column names the test or run of
+and the plan was changed for it. The figures in the failing cases are the
+review's own hand calculations from the kit's device models, not runs of this
+project. The last column names the test or run of
 this project that covers the finding. A second set of cases, found later by
 reading the plan and the specification, follows as S1 to S4.
 

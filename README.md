@@ -35,7 +35,8 @@ array and locks the codes one by one at start-up.
 
 ## 2. Results
 
-The figures below come from the signoff run in CI of commit 7e5cee6, on the
+The figures below come from the signoff runs in CI of commits 7e5cee6 and
+9490182, which gave the same figures, on the
 schematics with estimated wire loads (no block is drawn yet), at the corners tt
 (1.80 V, 27 C), slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V, 85 C). Each
 figure is the worst over the corners the row names.
@@ -163,7 +164,7 @@ tested in tests/. The table below gives the CPU time of one run of each bench.
 | window | 3 corners | 0.4 to 0.7 | |
 | array | 3 corners | 0.1 | |
 
-The whole signoff run took 32 minutes on 8 cores in CI, and the fault rerun 17
+The whole signoff run took 25 to 32 minutes on 8 cores in CI, and the fault rerun 17
 seconds. The loop and step benches run three to four times over their plan,
 because ngspice rejects about a third of its time points whenever an XSPICE
 bridge is in the circuit, as the d_cosim sequencer needs. The offset bench
