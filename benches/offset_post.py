@@ -7,15 +7,12 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from measure import phase, raw  # noqa: E402
+from measure import bias, phase, raw  # noqa: E402
 
 CARRIER_HZ     = 0.9e9
 WINDOW_CYCLES  = 20
 QUADRATURE_DEG = -90.0
 LIMIT_DEG      = 2.0
-BIAS_RANGE_A   = (2e-6, 30e-6)
-VREF_RANGE_V   = (0.45, 0.60)
-VCM_RANGE_V    = (0.35, 0.45)
 RUNS           = ("offset_early.raw", "offset_late.raw")
 
 FAILING = {
@@ -76,13 +73,9 @@ def figures(early, late):
 
 
 def bias_alive(folder):
-    plot = raw.read(os.path.join(folder, "offset_op.raw"))[0]
-    current = float(raw.trace(plot, "i(vib)")[0])
-    vref = float(raw.trace(plot, "vref")[0])
-    vcm = float(raw.trace(plot, "vcm")[0])
+    current, ok = bias.alive(raw.read(os.path.join(folder, "offset_op.raw"))[0])
     print("bias_ua = %.4g" % (current * 1e6))
-    return (BIAS_RANGE_A[0] < current < BIAS_RANGE_A[1] and VREF_RANGE_V[0] < vref < VREF_RANGE_V[1]
-            and VCM_RANGE_V[0] < vcm < VCM_RANGE_V[1])
+    return ok
 
 
 def main():

@@ -7,12 +7,9 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from measure import raw  # noqa: E402
+from measure import bias, raw  # noqa: E402
 
 SETTLED_S    = 20e-9
-BIAS_RANGE_A = (2e-6, 30e-6)
-VREF_RANGE_V = (0.45, 0.60)
-VCM_RANGE_V  = (0.35, 0.45)
 
 # enable pulse of the charge runs: rises at 20 ns, falls at 120 ns
 RISE_WINDOW_S = (15e-9, 100e-9)
@@ -91,13 +88,9 @@ def linear_figures(folder):
 
 
 def bias_alive(folder):
-    operating = plot(folder, "window_op.raw")
-    current = float(raw.trace(operating, "i(vib)")[0])
-    vref = float(raw.trace(operating, "vref")[0])
-    vcm = float(raw.trace(operating, "vcm")[0])
+    current, ok = bias.alive(plot(folder, "window_op.raw"))
     print("bias_ua = %.4g" % (current * 1e6))
-    return (BIAS_RANGE_A[0] < current < BIAS_RANGE_A[1] and VREF_RANGE_V[0] < vref < VREF_RANGE_V[1]
-            and VCM_RANGE_V[0] < vcm < VCM_RANGE_V[1])
+    return ok
 
 
 def main():

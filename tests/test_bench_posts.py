@@ -7,6 +7,7 @@ import sys
 import numpy as np
 import pytest
 
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import offset_post  # noqa: E402
 import window_post  # noqa: E402
@@ -43,3 +44,22 @@ def test_enable_charge_known_answer():
     charge = window_post.interval_charge(time, current, 10e-9, 60e-9, 1e-6)
     assert charge == pytest.approx(20e-15, rel=0.01)
     assert window_post.interval_charge(time, -current, 10e-9, 60e-9, -1e-6) == pytest.approx(-20e-15, rel=0.01)
+
+
+# ---------------------------------------------------------------- bias check
+def op_plot(current, vref=0.525, vcm=0.40):
+    return {"i(vib)": np.array([current]), "vref": np.array([vref]), "vcm": np.array([vcm])}
+
+
+def test_bias_alive_known_answer():
+    from measure import bias
+    assert bias.alive(op_plot(10e-6)) == (pytest.approx(10e-6), True)
+    assert bias.alive(op_plot(1e-9))[1] is False
+    assert bias.alive(op_plot(10e-6, vref=0.30))[1] is False
+    assert bias.alive(op_plot(10e-6, vcm=0.60))[1] is False
+
+
+def test_bias_alive_missing_trace():
+    from measure import bias, raw
+    with pytest.raises(raw.RawError):
+        bias.alive({"i(vib)": np.array([10e-6]), "vref": np.array([0.525])})
