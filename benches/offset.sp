@@ -3,6 +3,8 @@ Wanlock offset: detector and OTA null phase at 200 mV feedback
 * offset.sp  Detector and OTA null phase at 200 mV feedback
 * ----------------------------------------------------------------------------
 .include cells/wire_loads.spice
+.include cells/bias.spice
+.include cells/phase_detector.spice
 
 .param fc     = 0.9g
 .param fb_amp = 0.203                  $ 200 mV at the FB pin
@@ -31,7 +33,7 @@ CFB    fb_c fb 100p
 
 * ---------------------------------------------------------------- detector and OTA, as in the core
 XPD    fb ref_p ref_n vcm pdp pdn 0 phase_detector
-XOTA   pdn pdp out vdd ibn vdd 0 ota
+XOTA   pdp pdn out vdd ibn vdd 0 ota
 XWIRE  0 vref vcm 0 pdp pdn 0 0 0 0 fb ref_p ref_n 0 0 0 0 0 wire_loads
 
 * ---------------------------------------------------------------- output held at VREF

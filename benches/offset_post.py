@@ -18,6 +18,7 @@ RUNS           = ("offset_early.raw", "offset_late.raw")
 FAILING = {
     "within_2deg":         0,
     "offset_deg":          99.0,
+    "null_deg":            99.0,
     "gain_mv_per_deg":     0.0,
     "gm_us":               0.0,
     "fb_mv":               0.0,
@@ -61,10 +62,12 @@ def figures(early, late):
         raise ValueError("the two points do not differ")
     null = early["relative"] - span * early["current"] / swing
     detector_null = early["relative"] - span * early["detector"] / opening
-    offset = abs(phase.wrap(null - QUADRATURE_DEG))
+    signed = phase.wrap(null - QUADRATURE_DEG)
+    offset = abs(signed)
     return {
         "within_2deg": int(offset <= LIMIT_DEG),
         "offset_deg": offset,
+        "null_deg": signed,
         "gain_mv_per_deg": abs(opening / span) * 1e3,
         "gm_us": abs(swing / opening) * 1e6,
         "fb_mv": 0.5 * (early["amplitude"] + late["amplitude"]) * 1e3,
