@@ -7,9 +7,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from measure import hold, raw, shifter  # noqa: E402
+from measure import bias, hold, raw, shifter  # noqa: E402
 
-HEALTHY_FLOOR_V = 0.025
 FAILING_DEG = 99.0
 
 # instants of the schedule in droop.sp: written, revisited, hold start, hold end
@@ -35,7 +34,7 @@ def main():
     time = plot["time"]
     core = raw.trace(plot, "xbias.ns")
     print("reference_mv = %.3f" % (core[0] * 1e3))
-    if core[0] < HEALTHY_FLOOR_V:
+    if not bias.core_alive(core[:1]):
         print("droop bench failed: bias dead")
         print("phase_deg = %g" % FAILING_DEG)
         return

@@ -7,14 +7,13 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from measure import codes, phase, raw, windows  # noqa: E402
+from measure import bias, codes, phase, raw, windows  # noqa: E402
 
 CARRIER_HZ = 0.9e9
 # the loop locks where FB lags REF_P by a quarter cycle
 QUADRATURE_DEG = -90.0
 DWELL_WINDOW = 100e-9
 SETTLE_WINDOW = 20e-9
-HEALTHY_FLOOR_V = 0.025
 FAILING_DEG = 180.0
 FAILING_MA = 99.0
 
@@ -45,7 +44,7 @@ def main():
     time = plot["time"]
     core = raw.trace(plot, "xw.xbias.ns")
     print("reference_mv = %.3f" % (core[0] * 1e3))
-    if core[0] < HEALTHY_FLOOR_V or np.min(core[time > 1e-6]) < HEALTHY_FLOOR_V:
+    if not bias.core_alive(core[:1]) or not bias.core_alive(core[time > 1e-6]):
         fail_all("bias dead")
         return
 

@@ -7,9 +7,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from measure import raw, shifter  # noqa: E402
+from measure import bias, raw, shifter  # noqa: E402
 
-HEALTHY_FLOOR_V = 0.025
 RUNS = ("shifter_up.raw", "shifter_down.raw")
 
 # every tail and mirror output of the shifter and the buffer
@@ -66,7 +65,7 @@ def main():
             print("reference_mv = %.3f" % (core[0] * 1e3))
             print("bias_ps_ua = %.3f" % (raw.trace(plot, "i(vmps)")[0] * 1e6))
             print("bias_cml_ua = %.3f" % (raw.trace(plot, "i(vmcml)")[0] * 1e6))
-        if core[0] < HEALTHY_FLOOR_V:
+        if not bias.core_alive(core[:1]):
             print("shifter bench failed: bias dead in %s" % name)
             report(FAILING)
             return 1

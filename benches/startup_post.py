@@ -5,9 +5,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from measure import raw, step  # noqa: E402
+from measure import bias, raw, step  # noqa: E402
 
-HEALTHY_FLOOR_V = 0.025      # v(ns) of a live core, 25 mV on 25 kOhm
 FAILING_US = 1000.0
 
 
@@ -16,7 +15,7 @@ def main():
     supply = float(os.environ["SIGNOFF_VDD"])
     healthy = raw.trace(raw.read(os.path.join(folder, "healthy.raw"))[0], "xbias.ns")[0]
     print("healthy_ref_mv = %.3f" % (healthy * 1e3))
-    if healthy < HEALTHY_FLOOR_V:
+    if not bias.core_alive([healthy]):
         print("bias dead at full supply: v(ns) %.1f mV" % (healthy * 1e3))
         print("time_us = %g" % FAILING_US)
         return

@@ -22,6 +22,7 @@ def point(relative, detector_per_deg=3e-3, gm=30e-6, null=-89.0):
 def test_offset_null_known_answer(null, within):
     figures = offset_post.figures(point(-94.0, null=null), point(-86.0, null=null))
     assert figures["offset_deg"] == pytest.approx(abs(null + 90.0), abs=1e-9)
+    assert figures["null_deg"] == pytest.approx(null + 90.0, abs=1e-9)
     assert figures["within_2deg"] == within
     assert figures["gain_mv_per_deg"] == pytest.approx(3.0)
     assert figures["gm_us"] == pytest.approx(30.0)
@@ -63,3 +64,17 @@ def test_bias_alive_missing_trace():
     from measure import bias, raw
     with pytest.raises(raw.RawError):
         bias.alive({"i(vib)": np.array([10e-6]), "vref": np.array([0.525])})
+
+
+def test_core_alive_floor():
+    from measure import bias
+    assert bias.core_alive([0.030]) is True
+    assert bias.core_alive([0.020]) is False
+    assert bias.core_alive([0.030, 0.010]) is False
+    assert bias.core_alive([0.010, 0.030]) is False
+
+
+def test_core_alive_empty_trace():
+    from measure import bias
+    with pytest.raises(ValueError):
+        bias.core_alive([])
