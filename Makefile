@@ -2,26 +2,39 @@
 # Makefile  Build, simulate and sign off Wanlock
 # ----------------------------------------------------------------------------
 PYTHON  := /usr/bin/python3
+KLAYOUT := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 SIGNOFF := signoff
 CONFIG  := signoff/wanlock.toml
+CONFIGS := signoff/wanlock.toml signoff/ota.toml signoff/storage_array.toml
 SIM     := build/sim
+GDS     := build/gds
 
-.PHONY: all sim test unit logic signoff pending clean
+.PHONY: all sim test unit logic layout pictures signoff crossed pending clean
 
-all: $(SIM)/sequencer.vvp $(SIM)/sequencer_step.vvp
+all: $(SIM)/sequencer.vvp layout
 
-# ---------------------------------------------------------------- logic images for d_cosim
+# ---------------------------------------------------------------- logic image for d_cosim
 $(SIM)/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p $(SIM)
 	iverilog -g2012 -o $@ $<
 
-$(SIM)/sequencer_step.vvp: rtl/sequencer.sv
-	mkdir -p $(SIM)
-	iverilog -g2012 -Psequencer.LOCK_CYCLES=200 -o $@ $<
+# ---------------------------------------------------------------- drawn blocks
+layout: $(GDS)/ota.gds $(GDS)/storage_array.gds
+
+$(GDS)/%.gds: layout/%.py
+	$(KLAYOUT) $<
+
+pictures: layout
+	$(KLAYOUT) scripts/layout_png.py $(GDS)/ota.gds doc/img/ota_layout.png
+	$(KLAYOUT) scripts/layout_png.py $(GDS)/storage_array.gds doc/img/storage_array_layout.png
 
 # ---------------------------------------------------------------- whole loop at typical
 sim: all
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt | tr ',' '\n' | grep -E 'residual|fb_mv|idd|low_code'
+
+# ---------------------------------------------------------------- crossed corners, outside CI
+crossed: all
+	$(PYTHON) scripts/crossed.py
 
 # ---------------------------------------------------------------- tests and sign-off
 test: all unit logic signoff pending
@@ -33,7 +46,7 @@ logic:
 	bash tests/run_sequencer_tb.sh
 
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"

@@ -3,6 +3,9 @@
 * ----------------------------------------------------------------------------
 .include benches/pa_model.spice
 .include cells/wire_loads.spice
+.include cells/bias.spice
+.include cells/phase_shifter.spice
+.include cells/cml_buffer.spice
 
 .param fc      = 0.9g
 .param preroll = 40n
