@@ -13,7 +13,14 @@ XOTA   pdp pdn ctrl ota_en ibota VDD VSS ota
 XENB   OTA_EN VSS VSS VDD VDD ota_en sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------- storage
-XARR   ctrl vpre SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 PRESET VDD VSS storage_array
+XARR   ctrl_array vpre SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 PRESET VDD VSS storage_array
+
+* ---------------------------------------------------------------- loop filter
+* The shifter and the OTA sit on one side of this resistor and the selected
+* entry on the other, so the shifter sees the OTA current times 8 kOhm at
+* once. That zero, with the switch's own 3.7 kOhm, brings the slow corner's
+* phase margin up without lowering Gm.
+XFILT  ctrl   ctrl_array VSS sky130_fd_pr__res_high_po W=1 L=25                $ 8 kOhm
 
 * ---------------------------------------------------------------- shifter and buffer
 XPS    LOI_P LOI_N LOQ_P LOQ_N ctrl vref vlob ibps psp psn VDD VSS phase_shifter

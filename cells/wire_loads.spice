@@ -8,7 +8,7 @@
 + LOI_P LOI_N LOQ_P LOQ_N OTA_EN
 
 * ---------------------------------------------------------------- storage array and ota
-CCTRL  CTRL  0  40f     $ bus from the array to the ota and shifter, 300 um
+CCTRL  CTRL  0  15f     $ array end to the loop filter, ota and shifter, 100 um
 CVREF  VREF  0  30f
 
 * ---------------------------------------------------------------- detector
