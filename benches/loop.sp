@@ -11,19 +11,14 @@ Wanlock whole-loop bench
 * ---------------------------------------------------------------- operating codes
 * Code 3 at the end of calibration, then 3 and 7 alternating every three
 * clocks from 4.36 us (the sequencer holds each for its refresh time), then
-* 4 at 5.80 us, 5 at 6.18 us and 6 at 6.56 us
-VCI0   ci0_s 0 pwl(0u {vdd} 5.8u {vdd} 5.8005u 0 6.18u 0 6.1805u {vdd} 6.56u {vdd}
-+      6.5605u 0)
-VCI1   ci1_s 0 pwl(0u {vdd} 5.8u {vdd} 5.8005u 0 6.56u 0 6.5605u {vdd})
+* 4 at 5.00 us, 5 at 5.38 us and 6 at 5.76 us
+VCI0   ci0_s 0 pwl(0u {vdd} 5.0u {vdd} 5.0005u 0 5.38u 0 5.3805u {vdd} 5.76u {vdd}
++      5.7605u 0)
+VCI1   ci1_s 0 pwl(0u {vdd} 5.0u {vdd} 5.0005u 0 5.76u 0 5.7605u {vdd})
 VCI2   ci2_s 0 pwl(0u 0 4.36u 0 4.3605u {vdd} 4.42u {vdd} 4.4205u 0 4.48u 0
 +      4.4805u {vdd} 4.54u {vdd} 4.5405u 0 4.6u 0 4.6005u {vdd}
 +      4.66u {vdd} 4.6605u 0 4.72u 0 4.7205u {vdd} 4.78u {vdd} 4.7805u 0
-+      4.84u 0 4.8405u {vdd} 4.9u {vdd} 4.9005u 0 4.96u 0 4.9605u {vdd}
-+      5.02u {vdd} 5.0205u 0 5.08u 0 5.0805u {vdd} 5.14u {vdd} 5.1405u 0
-+      5.2u 0 5.2005u {vdd} 5.26u {vdd} 5.2605u 0 5.32u 0 5.3205u {vdd}
-+      5.38u {vdd} 5.3805u 0 5.44u 0 5.4405u {vdd} 5.5u {vdd} 5.5005u 0
-+      5.56u 0 5.5605u {vdd} 5.62u {vdd} 5.6205u 0 5.68u 0 5.6805u {vdd}
-+      5.74u {vdd} 5.7405u 0 5.8u 0 5.8005u {vdd})
++      4.84u 0 4.8405u {vdd} 4.9u {vdd} 4.9005u 0 4.96u 0 4.9605u {vdd})
 RCI0   ci0_s code_in0 50
 RCI1   ci1_s code_in1 50
 RCI2   ci2_s code_in2 50
@@ -40,8 +35,8 @@ XPA    out_p out_n code0 code1 code2 0 fb pa_model
 +     v(preset) v(ota_en) v(cal_done) i(vdd) v(xw.xbias.ns) v(xw.ctrl)
 
 .control
-option klu
-tran 40p 7.0u
+option klu reltol=2e-3 chgtol=1e-13 xmu=0.45
+tran 40p 6.2u
 write loop.raw
 .endc
 .end

@@ -9,8 +9,11 @@ CINP  IN_P 0  200f
 CINN  IN_N 0  200f
 
 * ---------------------------------------------------------------- limiter and tank
-* Q of 3 at 0.9 GHz: L 1 nH, C 31.27 pF, R 16.96 ohm
-BLIM  0    tank  I = 46m * tanh((V(IN_P) - V(IN_N)) / 20m)
+* Q of 3 at 0.9 GHz: L 1 nH, C 31.27 pF, R 16.96 ohm. The limiter's knee is
+* 100 mV wide, so its edges span a few time steps. A sharper knee puts each
+* edge anywhere inside one 40 ps step, and the tank turns that into a phase
+* error of about 1 degree that beats with the time grid.
+BLIM  0    tank  I = 46m * tanh((V(IN_P) - V(IN_N)) / 100m)
 RTANK tank 0     16.96
 CTANK tank 0     31.27p
 LTANK tank lsns  1n

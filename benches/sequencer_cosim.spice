@@ -4,7 +4,7 @@
 * d_cosim takes every input of the module in port order, then every output,
 * with vector bits most significant first. Keep one input vector and one
 * output vector, so the order still holds if the image is built with
-* Verilator, whose vlnggen reorders ports. The images are built from
+* Verilator, whose vlnggen reorders ports. The image is built from
 * rtl/sequencer.sv into build/sim before a run.
 
 * ----------------------------------------------------------------------------
@@ -31,25 +31,3 @@ Aoutputs [d_code2 d_code1 d_code0 d_cal_done d_sel7 d_sel6 d_sel5 d_sel4
 .model sequencer_out   dac_bridge out_low=0 out_high={vdd} t_rise=150p t_fall=150p
 .model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/sequencer.vvp"] delay=200p
 .ends sequencer_cosim
-
-* ----------------------------------------------------------------------------
-* Step bench image, LOCK_CYCLES = 200
-* ----------------------------------------------------------------------------
-
-.subckt sequencer_cosim_step CLK RST_N CAL_START CODE_IN0 CODE_IN1 CODE_IN2
-+ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 PRESET OTA_EN CODE0 CODE1 CODE2 CAL_DONE
-
-Ainputs  [CLK RST_N CAL_START CODE_IN2 CODE_IN1 CODE_IN0]
-+        [d_clk d_rst_n d_cal_start d_code_in2 d_code_in1 d_code_in0] sequencer_in
-Alogic   [d_clk d_rst_n d_cal_start d_code_in2 d_code_in1 d_code_in0]
-+        [d_code2 d_code1 d_code0 d_cal_done d_sel7 d_sel6 d_sel5 d_sel4
-+         d_sel3 d_sel2 d_sel1 d_sel0 d_preset d_ota_en] sequencer_logic
-Aoutputs [d_code2 d_code1 d_code0 d_cal_done d_sel7 d_sel6 d_sel5 d_sel4
-+         d_sel3 d_sel2 d_sel1 d_sel0 d_preset d_ota_en]
-+        [CODE2 CODE1 CODE0 CAL_DONE SEL7 SEL6 SEL5 SEL4
-+         SEL3 SEL2 SEL1 SEL0 PRESET OTA_EN] sequencer_out
-
-.model sequencer_in    adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
-.model sequencer_out   dac_bridge out_low=0 out_high={vdd} t_rise=150p t_fall=150p
-.model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/sequencer_step.vvp"] delay=200p
-.ends sequencer_cosim_step

@@ -7,13 +7,12 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from measure import phase, raw, step  # noqa: E402
+from measure import bias, phase, raw, step  # noqa: E402
 
 CARRIER_HZ = 0.9e9
-STEP_TIME = 1.2e-6
+STEP_TIME = 0.7e-6
 STEP_DEG = 30.0
-TRACK_FROM = 1.0e-6
-HEALTHY_FLOOR_V = 0.025
+TRACK_FROM = 0.5e-6
 
 
 def main():
@@ -24,7 +23,7 @@ def main():
     core = raw.trace(plot, "xw.xbias.ns")
     print("reference_mv = %.3f" % (core[0] * 1e3))
     enabled = (raw.trace(plot, "sel7") > supply / 2) & (raw.trace(plot, "ota_en") > supply / 2)
-    if core[0] < HEALTHY_FLOOR_V or not np.all(enabled[time >= TRACK_FROM]):
+    if not bias.core_alive(core[:1]) or not np.all(enabled[time >= TRACK_FROM]):
         print("step bench failed: bias dead or code 7 not held with OTA_EN high")
         print("settle_ns = %g" % step.NO_RETURN_SETTLE_NS)
         print("overshoot_pct = %g" % step.NO_RETURN_OVERSHOOT_PCT)
