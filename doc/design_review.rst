@@ -11,7 +11,9 @@ and the plan was changed for it. The figures in the failing cases are the
 review's own hand calculations from the kit's device models, not runs of this
 project. The last column names the test or run of
 this project that covers the finding. A second set of cases, found later by
-reading the plan and the specification, follows as S1 to S4.
+reading the plan and the specification, follows as S1 to S4. R11 to R15 come
+from the review of the drawn core, and D1 to D5 are findings of that work
+which changed the architecture.
 
 The table below lists every finding.
 
@@ -123,3 +125,79 @@ The table below lists every finding.
        locked phase before the step.
      - Rows lock_time, lock_overshoot and step_return; the step tests of the
        measurement library.
+   * - R11
+     - The offset bench wired the OTA inputs opposite to the core, so it
+       added the OTA offset to the detector's with the wrong sign.
+     - serious
+     - The bench instantiates the detector and OTA as the core does. Rerun,
+       it gave 37 of 40 seeds (D1).
+     - Row offset, 40 seeds at the slow corner, in the loop's and the OTA's
+       configurations.
+   * - R12
+     - The extracted OTA draws every device anew, so a count of 38 of 40
+       seeds can turn red after any layout edit.
+     - serious
+     - Margin held on the signed null, its mean within 0.5 deg and its sigma
+       at most 0.6 deg.
+     - Rows offset_null_mean and offset_null_sigma, 40 seeds at the slow
+       corner, in the loop's and the OTA's configurations.
+   * - R13
+     - A model with no dynamics passes a record whose lock transient is only
+       2 deg.
+     - serious
+     - The agreement record starts 15 deg from lock and judges a held window
+       between entries 15 deg apart.
+     - Row model_agreement; the model is not built yet and is listed as
+       pending.
+   * - R14
+     - A broken centroid fails no check, a missing contact fails only on a
+       single-contact net, and a fault on an unlabelled net crashes its bench.
+     - serious
+     - The layout fault is a dummy gate drawn onto its neighbour's net, and
+       every port and ENTRY0 to ENTRY7 are labelled on metal in the top cell.
+       No check covers the OTA's common centroid.
+     - Fault array_dummy_gate (LVS of the storage array).
+   * - R15
+     - A resistor in series with the OTA output adds no zero, and a zero
+       inside the array forces a redraw.
+     - moderate
+     - The loop-filter resistor sits in the top level between the OTA and
+       shifter node and the array's CTRL port (D2).
+     - Rows lock_overshoot and loop_stability.
+   * - D1
+     - With the bench rewired, the slow corner gave 37 of 40 seeds. The
+       input degeneration held Gm near 19 uS while the folding sinks' gm was
+       near 101 uS, so their mismatch reached the input five times over.
+     - serious
+     - Degeneration removed, sinks doubled to 135 um2, OTA bias lowered to
+       0.75. The spread is set by the OTA (0.39 deg) more than by the
+       detector (0.17 deg).
+     - Rows offset, offset_null_mean and offset_null_sigma.
+   * - D2
+     - Without degeneration the loop crossed over near the detector's hold
+       pole, and a 15 kOhm filter held a limit cycle at 13 MHz.
+     - serious
+     - 8 kOhm loop-filter resistor with the OTA bias at 0.75.
+     - Rows lock_overshoot and loop_stability at every corner.
+   * - D3
+     - The bench PA's limiter switched within 12 ps, so the phase read at FB
+       wobbled by about 2.5 deg peak to peak with the beat of the time grid.
+     - serious
+     - The bench limiter's knee widened to 100 mV.
+     - Rows lock_time and step_return (a wobble keeps the step out of its
+       1 deg band).
+   * - D4
+     - Any XSPICE instance made ngspice reject about 30% of its time points,
+       so the loop bench cost about 30 CPU minutes a corner.
+     - serious
+     - Both whole-loop benches run with reltol 2e-3, chgtol 1e-13 and xmu
+       0.45, and the loop record was shortened to 6.2 us.
+     - CPU time of each bench in the README.
+   * - D5
+     - At the fast transistor and cold crossing the detector's own null
+       reaches -0.76 deg, because the switch conductance is highest there.
+     - minor
+     - None yet. A 4 pF hold capacitance brought it to -0.54 deg but raised
+       the step overshoot at the slow corner from 12% to 17%.
+     - The crossed-corner table and its pending row.
+
