@@ -32,7 +32,7 @@ XPA    out_p out_n vdd vdd vdd step fb pa_model
 .save v(fb) v(ref_p) v(sel7) v(ota_en) v(xw.xbias.ns) v(xw.ctrl)
 
 .control
-option klu reltol=2e-3 chgtol=1e-13 xmu=0.45
+option klu
 tran 40p 1.9u
 write step.raw
 .endc

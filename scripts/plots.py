@@ -33,7 +33,7 @@ def loop_figure(run, output):
     bottom.set_ylabel("CTRL bus (V)")
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
-    figure.suptitle("Calibration and revisits, schematic, typical corner")
+    figure.suptitle("Calibration and revisits, OTA and storage array extracted, typical corner")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
