@@ -21,7 +21,7 @@ $(SIM)/sequencer.vvp: rtl/sequencer.sv
 # ---------------------------------------------------------------- drawn blocks
 layout: $(GDS)/ota.gds $(GDS)/storage_array.gds
 
-$(GDS)/%.gds: layout/%.py
+$(GDS)/%.gds: layout/%.py layout/layers.py
 	$(KLAYOUT) $<
 
 pictures: layout

@@ -5,6 +5,8 @@ import os
 
 import klayout.db as db
 
+from layers import LABELS, LAYERS
+
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref",
                          "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds")
 OUTPUT = os.path.join("build", "gds", "storage_array.gds")
@@ -15,28 +17,6 @@ KIT_WIDTHS = {
     "nor4_1":        2.30,
     "and2_1":        2.30,
 }
-
-# ---------------------------------------------------------------- layers
-LAYERS = {
-    "diff":  (65, 20),
-    "tap":   (65, 44),
-    "poly":  (66, 20),
-    "licon": (66, 44),
-    "li":    (67, 20),
-    "mcon":  (67, 44),
-    "met1":  (68, 20),
-    "via":   (68, 44),
-    "met2":  (69, 20),
-    "via2":  (69, 44),
-    "met3":  (70, 20),
-    "via3":  (70, 44),
-    "met4":  (71, 20),
-    "capm":  (89, 44),
-    "nsdm":  (93, 44),
-    "psdm":  (94, 20),
-    "npc":   (95, 20),
-}
-LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
 # ---------------------------------------------------------------- floor plan (um)
 ENTRIES      = 8
