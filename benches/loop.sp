@@ -35,8 +35,8 @@ XPA    out_p out_n code0 code1 code2 0 fb pa_model
 +     v(preset) v(ota_en) v(cal_done) i(vdd) v(xw.xbias.ns) v(xw.ctrl)
 
 .control
-option klu reltol=2e-3 chgtol=1e-13 xmu=0.45
-tran 40p 6.2u
+option klu reltol=2e-3 chgtol=1e-13
+tran 30p 6.2u
 write loop.raw
 .endc
 .end

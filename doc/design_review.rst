@@ -190,8 +190,9 @@ The table below lists every finding.
      - Any XSPICE instance made ngspice reject about 30% of its time points,
        so the loop bench cost about 30 CPU minutes a corner.
      - serious
-     - Both whole-loop benches run with reltol 2e-3, chgtol 1e-13 and xmu
-       0.45, and the loop record was shortened to 6.2 us.
+     - The loop bench runs with reltol 2e-3, chgtol 1e-13 and a 30 ps step
+       limit (within 0.033 deg of a 20 ps run), its record ends at 6.2 us,
+       and the step bench drives its selects from sources.
      - CPU time of each bench in the README.
    * - D5
      - At the fast transistor and cold crossing the detector's own null
