@@ -16,4 +16,6 @@ Attempt 3 lowered the OTA's bias to 0.6 and 0.75 of its first value, which keeps
 | 0.75 | 6.4 kOhm | 19.9% | 389 ns |
 | 0.75 | 8 kOhm | 18.8% | 318 ns |
 
-Fix: 0.75 of the first bias and 8 kOhm. The lower bias buys less than 1.5% of overshoot for 150 ns of settling, which code 3 needs inside its lock dwell. With the OTA and the storage array extracted, the step at the slow corner overshoots by 18.9% and settles in 389 ns. The rows are met, but the 15% that was aimed at is not, because most of the overshoot comes from the slewing part of the step, which no linear pole or zero removes.
+Fix: 0.75 of the first bias and 8 kOhm. The lower bias buys less than 1.5% of overshoot for 150 ns of settling, which code 3 needs inside its lock dwell. With the OTA and the storage array extracted, the step at the slow corner then overshot by 18.9% and settled in 389 ns.
+
+Part of every figure above was the bench PA's own error (see the note on the phase read through the bench PA). Once its limiter knee was widened, the same design overshoots by 12.1% at the slow corner, 10.9% at the typical and 11.0% at the fast, and settles in 218 ns at the slow corner (CI run of 5d2d6ee, OTA and array extracted). The 15% aimed at is met.
