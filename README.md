@@ -243,7 +243,7 @@ specification's ranges allow (slow transistors hot, fast transistors at low
 supply and cold, sf and fs, and the passives against the transistors).
 doc/crossed-corners.md gives the table. Every row holds at every crossing
 except the margin on the detector's null, which reaches -0.76 deg at fast
-transistors and cold against 0.5 deg. The offset row itself holds there, and
+transistors and cold against 0.5 deg (schematic, runs of 9cab2d0). The offset row itself holds there, and
 the miss is listed as pending.
 
 ### 6.4 Open items
