@@ -9,7 +9,7 @@ CONFIGS := signoff/wanlock.toml signoff/ota.toml signoff/storage_array.toml
 SIM     := build/sim
 GDS     := build/gds
 
-.PHONY: all sim test unit logic layout pictures signoff crossed pending clean
+.PHONY: all sim model long flow plots test unit logic layout pictures signoff crossed pending clean
 
 all: $(SIM)/sequencer.vvp layout
 
@@ -24,6 +24,12 @@ layout: $(GDS)/ota.gds $(GDS)/storage_array.gds
 $(GDS)/%.gds: layout/%.py layout/layers.py
 	$(KLAYOUT) $<
 
+# ---------------------------------------------------------------- datasheet curves from a signoff run
+RUNS := build/signoff/wanlock/spec
+
+plots:
+	$(PYTHON) scripts/plots.py --all --runs $(RUNS) --long $(LONG)/random_tt/random.json --out doc/img
+
 pictures: layout
 	$(KLAYOUT) scripts/layout_png.py $(GDS)/ota.gds doc/img/ota_layout.png
 	$(KLAYOUT) scripts/layout_png.py $(GDS)/storage_array.gds doc/img/storage_array_layout.png
@@ -31,6 +37,28 @@ pictures: layout
 # ---------------------------------------------------------------- whole loop at typical
 sim: all
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt | tr ',' '\n' | grep -E 'residual|fb_mv|idd|low_code'
+
+# ---------------------------------------------------------------- model at typical
+model: all
+	$(SIGNOFF) sim $(CONFIG) model --corner tt | tr ',' '\n' | grep -E 'residual|agreement'
+
+# ---------------------------------------------------------------- long model records, outside CI
+# Each record takes the model card that the model bench fits at its corner.
+MODEL_RUN := build/signoff/wanlock.sim.model/spec/model
+LONG      := build/long
+
+long: all
+	mkdir -p $(LONG)/cards
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+	cp $(MODEL_RUN)/tt/model_card.spice $(LONG)/cards/tt.spice
+	$(SIGNOFF) sim $(CONFIG) model --corner fast
+	cp $(MODEL_RUN)/fast/model_card.spice $(LONG)/cards/fast.spice
+	$(PYTHON) scripts/long_records.py random $(LONG)/cards/tt.spice $(LONG)/random_tt --vdd 1.80
+	$(PYTHON) scripts/long_records.py hold $(LONG)/cards/fast.spice $(LONG)/hold_fast --vdd 1.98
+
+# ---------------------------------------------------------------- stock OpenROAD flow of the sequencer
+flow:
+	$(PYTHON) flow/run.py build/flow
 
 # ---------------------------------------------------------------- crossed corners, outside CI
 crossed: all

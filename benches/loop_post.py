@@ -7,27 +7,10 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from measure import bias, codes, phase, raw, windows  # noqa: E402
+from measure import bias, codes, loop, raw, windows  # noqa: E402
 
-CARRIER_HZ = 0.9e9
-# the loop locks where FB lags REF_P by a quarter cycle
-QUADRATURE_DEG = -90.0
-DWELL_WINDOW = 100e-9
-SETTLE_WINDOW = 20e-9
 FAILING_DEG = 180.0
 FAILING_MA = 99.0
-
-
-def whole_cycles(length):
-    return int(np.floor(length * CARRIER_HZ + 1e-6))
-
-
-def residual(time, feedback, reference, end, length):
-    cycles = whole_cycles(length)
-    if cycles < 1:
-        raise ValueError("window shorter than one carrier cycle")
-    relative = phase.relative(time, feedback, reference, CARRIER_HZ, end, cycles)
-    return phase.wrap(relative - QUADRATURE_DEG)
 
 
 def fail_all(reason):
@@ -53,29 +36,16 @@ def main():
     selects = [raw.trace(plot, "sel%d" % index) for index in range(8)]
     visits = windows.visits(time, selects, raw.trace(plot, "ota_en"),
                             raw.trace(plot, "preset"), supply)
-    done = raw.trace(plot, "cal_done") > supply / 2
-    if not np.any(done):
-        fail_all("calibration never finished")
+    try:
+        done_at = loop.calibration_end(time, raw.trace(plot, "cal_done"), supply)
+    except ValueError as error:
+        fail_all(str(error))
         return
-    done_at = time[np.argmax(done)]
 
-    amplitude = {}
-    windows_of = {code: [] for code in range(8)}
-    for visit in visits:
-        code = visit["code"]
-        rise, fall = visit["enable_rise"], visit["enable_fall"]
-        if rise is None or fall is None:
-            continue
-        if visit["start"] < done_at:
-            if code in amplitude:
-                raise SystemExit("code %d was locked twice in calibration" % code)
-            amplitude[code], _ = phase.fundamental(time, feedback, CARRIER_HZ, fall,
-                                                   whole_cycles(DWELL_WINDOW))
-            windows_of[code].append(("lock", residual(time, feedback, reference, fall, DWELL_WINDOW)))
-        else:
-            windows_of[code].append(("held", residual(time, feedback, reference, rise, SETTLE_WINDOW)))
-            length = min(DWELL_WINDOW, fall - rise)
-            windows_of[code].append(("revisit", residual(time, feedback, reference, fall, length)))
+    try:
+        amplitude, windows_of = loop.code_windows(time, feedback, reference, visits, done_at)
+    except ValueError as error:
+        raise SystemExit(str(error))
 
     missing = [code for code in range(8) if code not in amplitude]
     if missing:

@@ -20,11 +20,7 @@ LTANK tank lsns  1n
 VLSNS lsns 0     0
 
 * ---------------------------------------------------------------- code decode
-BCODE code 0 V = 0.5 * (1 + tanh((V(B0) - {vdd/2}) / 50m))
-+              + 1.0 * (1 + tanh((V(B1) - {vdd/2}) / 50m))
-+              + 2.0 * (1 + tanh((V(B2) - {vdd/2}) / 50m))
-BPHI  phi  0 V = pwl(V(code), 0,-20, 1,-15, 2,-11, 3,-8, 4,-5, 5,-3, 6,-1, 7,0) + 30 * V(STEP)
-BAMP  amp  0 V = 60m * (V(code) + 1)
+XCODE  B0 B1 B2 STEP phi amp pa_code
 
 * ---------------------------------------------------------------- rotation
 * tank voltage V cos(wt) and w L i_L = V sin(wt) combine to amp cos(wt + phi)
@@ -33,4 +29,17 @@ BOUT  pa   0  V = V(amp) / {tank_peak} * (cos(V(phi) * pi / 180) * V(tank)
 +                 - sin(V(phi) * pi / 180) * 5.6549 * I(VLSNS))
 ROUT  pa   pao  50
 COUT  pao  FB   100p
+.ends
+
+* ----------------------------------------------------------------------------
+* Code decode: phase (deg) and amplitude (V) of each code
+* ----------------------------------------------------------------------------
+* Shared with the loop model, so the model and the transistors solve the
+* same case.
+.subckt pa_code B0 B1 B2 STEP PHASE AMP
+BCODE code 0 V = 0.5 * (1 + tanh((V(B0) - {vdd/2}) / 50m))
++              + 1.0 * (1 + tanh((V(B1) - {vdd/2}) / 50m))
++              + 2.0 * (1 + tanh((V(B2) - {vdd/2}) / 50m))
+BPHI  PHASE 0 V = pwl(V(code), 0,-20, 1,-15, 2,-11, 3,-8, 4,-5, 5,-3, 6,-1, 7,0) + 30 * V(STEP)
+BAMP  AMP  0 V = 60m * (V(code) + 1)
 .ends

@@ -107,13 +107,23 @@ module sequencer_tb;
     bit         change_due;
     int         preset_visits [8];
     int         lock_codes [$];
-    int         reset_unknowns = 0;
 
     // Reduction XOR is used because Icarus 13 returns a wrong $isunknown of
     // a concatenation inside a function or a $display.
     function automatic bit outputs_unknown();
         return (^{CODE, CAL_DONE, SEL, PRESET, OTA_EN}) === 1'bx;
     endfunction
+
+    // Output bits seen at X or Z while RST_N is low. Each bit is compared on
+    // its own, clear of the same Icarus fault.
+    logic [13:0] reset_unknown_bits = '0;
+
+    task automatic note_reset_outputs();
+        logic [13:0] sampled;
+        sampled = {CODE, CAL_DONE, SEL, PRESET, OTA_EN};
+        for (int i = 0; i < 14; i++)
+            if (sampled[i] !== 1'b0 && sampled[i] !== 1'b1) reset_unknown_bits[i] = 1'b1;
+    endtask
 
     task automatic clear_history();
         last_sel     = 8'd0;
@@ -134,10 +144,10 @@ module sequencer_tb;
     always @(negedge CLK) begin
         if (checking) begin
             samples++;
-            if (outputs_unknown()) reset_unknowns++;
             check(RESET_KNOWN, !outputs_unknown(), "output unknown");
 
             if (!RST_N) begin
+                note_reset_outputs();
                 check(RESET_VALUES, {CODE, CAL_DONE, SEL, PRESET, OTA_EN} == '0, "output high in reset");
                 clear_history();
             end else begin
@@ -261,6 +271,7 @@ module sequencer_tb;
         clear_history();
         samples  = 0;
         checking = 1'b1;
+        note_reset_outputs();
 
         // Reset and idle
         drive_after_edge(5);
@@ -309,7 +320,8 @@ module sequencer_tb;
 
         // Reset in operation, away from a clock edge
         #5 RST_N = 1'b0;
-        #1 check(RESET_VALUES, {CODE, CAL_DONE, SEL, PRESET, OTA_EN} == '0, "reset did not clear the outputs at once");
+        #1 note_reset_outputs();
+        check(RESET_VALUES, {CODE, CAL_DONE, SEL, PRESET, OTA_EN} == '0, "reset did not clear the outputs at once");
         drive_after_edge(3);
         RST_N = 1'b1;
 
@@ -318,7 +330,8 @@ module sequencer_tb;
         CAL_START = 1'b1;
         drive_after_edge(8 * (PRESET_CYCLES + 1) + 3 * (SETTLE_CYCLES + LOCK_CYCLES + 1) + 7);
         #4 RST_N = 1'b0;
-        #1 check(RESET_VALUES, {CODE, CAL_DONE, SEL, PRESET, OTA_EN} == '0, "reset in the lock phase");
+        #1 note_reset_outputs();
+        check(RESET_VALUES, {CODE, CAL_DONE, SEL, PRESET, OTA_EN} == '0, "reset in the lock phase");
         drive_after_edge(2);
         RST_N = 1'b1;
         wait_done("calibration after reset");
@@ -339,7 +352,7 @@ module sequencer_tb;
             else                     total_failed++;
         end
         $display("failures = %0d", total_failed);
-        $display("reset_unknowns = %0d", reset_unknowns);
+        $display("reset_unknowns = %0d", $countones(reset_unknown_bits));
         $display("%0d passed, %0d failed", total_passed, total_failed);
         $finish(0);
     end

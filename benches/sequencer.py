@@ -1,0 +1,94 @@
+# ----------------------------------------------------------------------------
+# sequencer.py  Sequencer reset test and self-checking model bench
+# ----------------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, ROOT)
+
+from measure import raw, sequence  # noqa: E402
+from model.spice import Runner, SimulationError  # noqa: E402
+
+SUPPLY = 1.8
+PERIOD = 20e-9
+FIRST_EDGE = 5.5e-9
+FAILING_COUNT = 999
+REQUESTS = [5, 2, 6, 1, 7, 0, 3, 4, 3, 6, 2, 7, 0, 5, 1, 1, 4, 6, 0, 2, 7, 3, 5, 4]
+PARAMETER = re.compile(r"parameter\s+int\s+(\w+)\s*=\s*(\d+)")
+
+
+def rtl_counts():
+    """Cycle counts of the sequencer, read from its RTL defaults."""
+    with open(os.path.join(ROOT, "rtl", "sequencer.sv")) as handle:
+        found = dict((name, int(value)) for name, value in PARAMETER.findall(handle.read()))
+    names = ("PRESET_CYCLES", "SETTLE_CYCLES", "LOCK_CYCLES", "MIN_REFRESH_CYCLES")
+    if any(name not in found for name in names):
+        raise ValueError("rtl/sequencer.sv lacks one of %s" % (names,))
+    return found
+
+
+def model_check(folder):
+    counts = rtl_counts()
+    for name, value in counts.items():
+        setattr(sequence, name, value)
+    runner = Runner(folder, supply=SUPPLY)
+    target = os.path.join(runner.folder, "wanlock.osdi")
+    done = subprocess.run(["openvaf", os.path.join(ROOT, "model", "wanlock.va"), "-o", target],
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise SimulationError("openvaf failed")
+    with open(os.path.join(ROOT, "model", "decks", "sequencer_check.sp")) as handle:
+        runner.run("sequencer_check", handle.read(), blocks=False)
+
+    plot = raw.read(runner.path("sequencer_check.raw"))[0]
+    time = plot["time"]
+    names = ["sel%d" % k for k in range(8)] + ["preset", "ota_en", "cal_done", "code0", "code1", "code2"]
+    traces = {name: raw.trace(plot, name) for name in names}
+    state = sequence.cycles_of(time, traces, FIRST_EDGE, PERIOD, SUPPLY)
+    failures = sequence.check(state, REQUESTS)
+
+    # stored phase of every code against its lock
+    held = {code: raw.trace(plot, "held%d" % code) for code in range(8)}
+    drift = sequence.stored_drift(time, held, sequence.lock_ends(state, FIRST_EDGE, PERIOD))
+    for code in range(8):
+        print("  stored phase of code %d drifts %.3f deg at most" % (code, drift[code]))
+        if drift[code] > sequence.STORED_LIMIT_DEG:
+            failures.append("stored phase of code %d drifts %.2f deg" % (code, drift[code]))
+    return failures
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
+    if not folder:
+        print("failures = %d" % FAILING_COUNT)
+        return 1
+    status = 0
+
+    # reset test in Icarus
+    reset = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "sequencer_reset.py")],
+                           cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    print(reset.stdout.decode("latin-1").rstrip())
+    status |= reset.returncode != 0
+
+    # timing rules and stored phase around the model
+    try:
+        failures = model_check(folder)
+    except SimulationError as error:
+        print("sequencer bench failed: %s" % error)
+        print("failures = %d" % FAILING_COUNT)
+        return 1
+    except (ValueError, KeyError, raw.RawError) as error:
+        print("sequencer bench failed: %s" % error)
+        print("failures = %d" % FAILING_COUNT)
+        return status
+    for failure in failures:
+        print("  FAIL %s" % failure)
+    print("failures = %d" % len(failures))
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
