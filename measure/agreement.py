@@ -5,7 +5,7 @@ import math
 
 import numpy as np
 
-from measure import codes, loop, phase, windows
+from measure import codes, loop, phase, raw, windows
 
 CARRIER_HZ = loop.CARRIER_HZ
 SETTLE_WINDOW = loop.SETTLE_WINDOW
@@ -27,21 +27,8 @@ def mean_over(time, values, end, cycles, frequency=CARRIER_HZ):
     It samples the same grid as phase.fundamental, so a model trace is
     averaged over exactly the cycles that give the transistors' phase.
     """
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
-        raise ValueError("time and values must be equal one-dimensional arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise ValueError("trace holds a non-finite value")
-    if cycles < 1 or int(cycles) != cycles:
-        raise ValueError("cycles must be a whole number")
-    period = 1.0 / frequency
-    start = end - cycles * period
-    if start < time[0] - 1e-15 or end > time[-1] + 1e-15:
-        raise ValueError("window %.4g s to %.4g s lies outside the record" % (start, end))
-    count = int(cycles) * phase.SAMPLES_PER_CYCLE
-    grid = start + (np.arange(count) + 0.5) * (period / phase.SAMPLES_PER_CYCLE)
-    return float(np.mean(np.interp(grid, time, values)))
+    _, sampled = phase.window(time, values, frequency, end, cycles)
+    return float(np.mean(sampled))
 
 
 def settling_time(ends, residuals, initial, final):
@@ -120,6 +107,14 @@ def loop_residuals(time, residual, amplitude, selects, enable, preset, done, sup
     if missing:
         raise ValueError("codes %s were never locked" % missing)
     return amplitudes, found
+
+
+def model_windows(plot, supply):
+    """loop_residuals of a model run, from its raw plot."""
+    selects = [raw.trace(plot, "sel%d" % code) for code in range(8)]
+    return loop_residuals(plot["time"], raw.trace(plot, "residual"), raw.trace(plot, "fb_amp"),
+                          selects, raw.trace(plot, "ota_en"), raw.trace(plot, "preset"),
+                          raw.trace(plot, "cal_done"), supply)
 
 
 def residual_max(amplitudes, found):

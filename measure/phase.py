@@ -25,11 +25,8 @@ def _checked(time, values):
     return time, values
 
 
-def fundamental(time, values, frequency, end, cycles):
-    """Amplitude and phase (deg) of A cos(2 pi f t + phase) over whole cycles.
-
-    The window is the last `cycles` carrier periods before `end`.
-    """
+def window(time, values, frequency, end, cycles):
+    """Grid and samples of the last `cycles` whole carrier periods before `end`."""
     time, values = _checked(time, values)
     if frequency <= 0 or cycles < 1 or int(cycles) != cycles:
         raise ValueError("frequency must be positive and cycles a whole number")
@@ -39,7 +36,15 @@ def fundamental(time, values, frequency, end, cycles):
         raise ValueError("window %.4g s to %.4g s lies outside the record" % (start, end))
     count = int(cycles) * SAMPLES_PER_CYCLE
     grid = start + (np.arange(count) + 0.5) * (period / SAMPLES_PER_CYCLE)
-    sampled = np.interp(grid, time, values)
+    return grid, np.interp(grid, time, values)
+
+
+def fundamental(time, values, frequency, end, cycles):
+    """Amplitude and phase (deg) of A cos(2 pi f t + phase) over whole cycles.
+
+    The window is the last `cycles` carrier periods before `end`.
+    """
+    grid, sampled = window(time, values, frequency, end, cycles)
     carrier = np.exp(-2j * np.pi * frequency * grid)
     phasor = 2.0 * np.mean(sampled * carrier)
     return float(abs(phasor)), float(np.degrees(np.angle(phasor)))

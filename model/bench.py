@@ -62,12 +62,7 @@ def shifter_phase(parameters, control):
 # ---------------------------------------------------------------- calibration on the model
 def model_loop(runner, card, supply):
     runner.run("model_loop", card + deck("model_loop"), blocks=False)
-    plot = raw.read(runner.path("model_loop.raw"))[0]
-    time = plot["time"]
-    selects = [raw.trace(plot, "sel%d" % code) for code in range(8)]
-    amplitudes, found = agreement.loop_residuals(
-        time, raw.trace(plot, "residual"), raw.trace(plot, "fb_amp"), selects,
-        raw.trace(plot, "ota_en"), raw.trace(plot, "preset"), raw.trace(plot, "cal_done"), supply)
+    amplitudes, found = agreement.model_windows(raw.read(runner.path("model_loop.raw"))[0], supply)
     for code in range(8):
         windows = "  ".join("%s %+.3f" % (label, value) for label, value in found[code])
         print("  model code %d  fb %.1f mV  %s" % (code, amplitudes[code] * 1e3, windows))

@@ -84,12 +84,7 @@ write random_codes.raw v(residual) v(fb_amp) v(sel0) v(sel1) v(sel2) v(sel3) v(s
 """ % stop
     runner.run("random_codes", body, blocks=False)
 
-    plot = raw.read(runner.path("random_codes.raw"))[0]
-    time = plot["time"]
-    selects = [raw.trace(plot, "sel%d" % code) for code in range(8)]
-    amplitudes, found = agreement.loop_residuals(
-        time, raw.trace(plot, "residual"), raw.trace(plot, "fb_amp"), selects,
-        raw.trace(plot, "ota_en"), raw.trace(plot, "preset"), raw.trace(plot, "cal_done"), supply)
+    amplitudes, found = agreement.model_windows(raw.read(runner.path("random_codes.raw"))[0], supply)
     qualifying = [code for code in range(8) if amplitudes[code] >= codes.FEEDBACK_FLOOR_V]
     held = [value for code in qualifying for label, value in found[code] if label == "held"]
     refreshed = [value for code in qualifying for label, value in found[code] if label == "revisit"]
