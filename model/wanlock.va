@@ -129,7 +129,7 @@ module wanlock_model(sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, preset, ota
     localparam real V_HI         = 0.75;
     localparam real REST_CONDUCTANCE = 1e-12;
 
-    real x, x_held, shift, amplitude, gain, null_deg, target;
+    real x, shift, amplitude, gain, null_deg, target;
     real excess, current, factor;
     real enable, level, r_on, selected;
     real select[0:7], v_entry[0:7], conductance[0:7], channel[0:7];
@@ -212,7 +212,6 @@ module wanlock_model(sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, preset, ota
         select[7] = 0.5 * (1 + tanh((V(sel7) - vdd / 2) / LOGIC_WIDTH));
         enable    = 0.5 * (1 + tanh((V(ota_en) - vdd / 2) / LOGIC_WIDTH));
 
-
         v_entry[0] = V(entry0);
         v_entry[1] = V(entry1);
         v_entry[2] = V(entry2);
@@ -223,9 +222,9 @@ module wanlock_model(sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, preset, ota
         v_entry[7] = V(entry7);
 
         // ---------------------------------------------------------------- shifter, buffer, PA
-        // r = sh(CTRL - VREF) + PA phase, through one pole
-        // Catmull-Rom spline through the knots, flat beyond the end knots;
-        // probe 0 is CTRL, probes 1 to 8 the entries
+        // r = sh(CTRL) + PA phase, through one pole, with sh a Catmull-Rom
+        // spline through the knots, flat beyond the end knots. Probe 0 is
+        // CTRL, probes 1 to 8 the entries.
         probe[0] = V(ctrl);
         for (k = 0; k < 8; k = k + 1)
             probe[k + 1] = v_entry[k];

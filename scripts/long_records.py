@@ -69,9 +69,18 @@ def random_codes(runner, card, supply):
         changes.append((start + index * refresh, code))
     stop = start + CHANGES * refresh + 1e-6
 
+    # CODE_IN comes from a digital source, because ngspice searches a PWL
+    # from its start at every time point and 2100 steps of three PWL sources
+    # made the run grow with the square of its length.
+    with open(runner.path("codes.txt"), "w") as handle:
+        for time, code in changes:
+            handle.write("%.12g %s\n" % (time, " ".join("%ds" % ((code >> bit) & 1) for bit in (2, 1, 0))))
     body = card + PREAMBLE + MODEL
-    for bit in range(3):
-        body += pwl("VCI%d" % bit, "code_in%d" % bit, steps(changes, supply, bit))
+    body += """ACODES [code_d2 code_d1 code_d0] codes_file
+ABITS  [code_d2 code_d1 code_d0] [code_in2 code_in1 code_in0] codes_level
+.model codes_file  d_source input_file="codes.txt"
+.model codes_level dac_bridge out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n
+"""
     body += """XSEQ   clk rst_n cal_start code_in0 code_in1 code_in2
 +      sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 preset ota_en code0 code1 code2 cal_done
 +      sequencer_cosim

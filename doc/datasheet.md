@@ -1,0 +1,422 @@
+# Wanlock datasheet
+
+AM-PM self-calibration loop for a digital polar switched-capacitor PA, SKY130, 0.9 GHz
+
+## 1. Description
+
+Wanlock holds the residual AM-PM of a digital polar switched-capacitor PA below 3 degrees at every amplitude code, with no trim. A passive switching-quad detector compares the attenuated PA output (FB) with the reference LO. A current-limited folded-cascode OTA charges the one entry of an eight-entry MIM storage array that the 3-bit amplitude code selects, and the selected entry sets the CTRL voltage of a Gilbert-cell vector-sum phase shifter. A CML buffer drives the PA. Each code keeps its own correction, so a code change only shares the bus with the next entry and the loop relocks within a few hundred nanoseconds. A SystemVerilog sequencer presets the array and locks the codes one by one at start-up, then follows the amplitude code with a minimum refresh.
+
+The loop runs from a 1.62 V to 1.98 V supply over -40 C to 85 C. It is built from hand-written SPICE on the SKY130 kit. The OTA and the storage array are drawn and simulated from their extraction, and the other blocks are schematics with estimated wire loads.
+
+## 2. Blocks
+
+The loop's signal path is shown below.
+
+```
+ LOI,LOQ --> phase_shifter --> cml_buffer --> OUT_P/N --> PA --> 50 ohm --> FB
+                  ^ CTRL                                                   |
+                  |  8 kOhm                                                v
+ storage_array <--+-- ota <-- phase_detector <-- REF_P/N (reference LO) <--+
+   ^ SEL[7:0], PRESET  ^ OTA_EN
+   +------------ sequencer (rtl/sequencer.sv) --> CODE[2:0] to the PA
+```
+
+Each block is one file, listed in the table below.
+
+| Block | File | Function |
+|---|---|---|
+| bias | cells/bias.spice | weak-inversion constant-gm core with start-up, 10 uA currents, VREF, VCM and VLOB, followers for VCM and the preset level VPRE |
+| phase_detector | cells/phase_detector.spice | four nfet_01v8 switches on REF_P and REF_N, 2.5 pF hold per side, FB biased at VCM through 20 kOhm |
+| ota | cells/ota.spice | pfet_01v8_lvt pair of 1000 um2 a side, folded cascode, output current limited to the tail, enable that parks the output branch |
+| storage_array | cells/storage_array.spice | eight 2 pF cap_mim_m3_1 entries behind 10/0.5 switches with dummies, preset switch, kit buffers |
+| phase_shifter | cells/phase_shifter.spice | control pair on CTRL and VREF, Q Gilbert cell steered through mirrors, fixed I cell, Q to I ratio 1.4 |
+| cml_buffer | cells/cml_buffer.spice | lvt pair, 1.5 mA tail, 400 Ohm poly loads |
+| wanlock | cells/wanlock.spice | analog core, 8 kOhm loop filter between the OTA and shifter node (CTRL) and the array, OTA_EN kit buffer, route estimates |
+| sequencer | rtl/sequencer.sv | preset, lock of codes 7 to 0, code following with a minimum refresh |
+| model | model/wanlock.va | phase-domain Verilog-A model of the whole loop |
+
+## 3. Pins
+
+The pins of the IP are listed below.
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 V to 1.98 V |
+| LOI_P, LOI_N, LOQ_P, LOQ_N | input | quadrature LO, 0.4 V peak, AC-coupled on chip and biased at VLOB |
+| REF_P, REF_N | input | reference LO, rail to rail, DC-coupled to the detector gates |
+| FB | input | attenuated PA output, AC-coupled at the board, biased at VCM on chip |
+| OUT_P, OUT_N | output | CML drive to the PA input, 200 fF per side |
+| CLK, RST_N | input | 50 MHz sequencer clock, active-low asynchronous reset |
+| CAL_START | input | starts the start-up calibration |
+| CODE_IN[2:0] | input | amplitude code in operation, synchronous to CLK |
+| CODE[2:0] | output | amplitude code to the PA, aligned with the selected entry |
+| CAL_DONE | output | high once every entry has been locked |
+| SEL[7:0], PRESET, OTA_EN | internal | sequencer to analog core, through kit buffers |
+
+## 4. Operating conditions
+
+The IP is specified over the conditions below. Every figure in this datasheet comes from one of the three corners, which pair the supply and temperature extremes with the process and passive corners.
+
+| Corner | Transistors | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.80 V | 27 C | typical |
+| slow | ss | 1.62 V | -40 C | high |
+| fast | ff | 1.98 V | 85 C | low |
+
+The carrier is 0.9 GHz. The bench PA has a code-dependent phase (-20 deg at code 0 to 0 deg at code 7) and amplitude (60 mV times the code plus one), a 200 fF input per side and a 50 ohm feedback path, as benches/pa_model.spice defines it. The reference LO phase is set once, at the typical corner, and the loop locks where FB lags REF_P by 90 degrees.
+
+## 5. Electrical characteristics
+
+The figures in this section come from the signoff run of commit c2f961d in a clean clone, run as CI runs it (the CI run of c2f961d), with the OTA and the storage array simulated from their capacitance-only extraction wherever a bench holds them. Each row gives the worst figure over the corners it names, the corner where it falls, and the spread over the corners.
+
+### 5.1 Specification rows
+
+The rows of the specification are listed below. A row's netlist is extracted when its bench holds the OTA or the storage array, schematic when it holds neither, and model when the figure is the Verilog-A model's.
+
+| Row | Limit | Worst | Corner | Spread | Netlist | Status |
+|---|---|---|---|---|---|---|
+| function_tt, worst residual of the codes with at least 200 mV feedback | at most 3 deg | 1.164 deg | tt | | extracted | met |
+| function, the same at every corner | at most 3 deg | 1.496 deg | slow | 0.996 to 1.496 | extracted | met |
+| residual_low, lowest code with at least 200 mV (code 3) | at most 3 deg | 1.496 deg | slow | 0.996 to 1.496 | extracted | met |
+| residual_full, code 7 | at most 3 deg | 0.790 deg | tt | 0.734 to 0.790 | extracted | met |
+| residual_low_stretch | at most 1 deg | 1.164 deg | tt | | extracted | not met (stretch, gates nothing) |
+| residual_full_stretch | at most 1 deg | 0.790 deg | tt | | extracted | met (stretch) |
+| offset, within 2 deg of quadrature at 200 mV, 40 seeds | 38 of 40 | 40 of 40 | slow | | extracted | met |
+| lock_time, 30 deg step at code 7 | at most 600 ns | 217.8 ns | slow | | extracted | met |
+| lock_overshoot | at most 20% | 12.07% | slow | | extracted | met |
+| loop_stability, every corner | at most 20% | 12.07% | slow | 10.94 to 12.07 | extracted | met |
+| hold_droop, 20 us at 85 C | at most 1 deg | 0.0874 deg | fast | | extracted | met |
+| shifter_range | at least 45 deg | 53.92 deg | fast | 53.92 to 55.13 | schematic | met |
+| shifter_amplitude | at most 3.5 dB | 0.553 dB | slow | 0.283 to 0.553 | schematic | met |
+| supply_current | at most 5 mA | 2.937 mA | tt | | extracted | met |
+| bias_startup | at most 5 us | 2.791 us | slow | 1.876 to 2.791 | schematic | met |
+| model_residual, every code with at least 200 mV | at most 3 deg | 0.825 deg | fast | 0.757 to 0.825 | model | met |
+| model_agreement, model against transistors | at most 0.5 deg | 0.451 deg | fast | 0.184 to 0.451 | model, extracted | met |
+| sequencer_bench, failed checks | 0 | 0 | no corner | | logic, model | met |
+| sequencer_reset, outputs unknown after reset | 0 | 0 | no corner | | logic | met |
+| flow_violations, routing and DRC | 0 | 0 | no corner | | sky130hd layout | met |
+| flow_setup_slack, slow and fast, 5% derate | at least 0 ns | 11.88 ns | slow | | sky130hd layout | met |
+| flow_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.241 ns | fast | | sky130hd layout | met |
+
+### 5.2 Project rows
+
+The project holds the rows below as well. The enable charge is taken with the bus held by a source at a window end, which the loop itself never does, and it stays open.
+
+| Row | Limit | Worst | Corner | Spread | Netlist | Status |
+|---|---|---|---|---|---|---|
+| window_low, OTA writes an entry to the window bottom | at most 0.30 V | 0.155 V | slow | | extracted | met |
+| window_high, OTA writes an entry to the window top | at least 0.75 V | 0.865 V | slow | | extracted | met |
+| enable_charge, OTA enable edge on a bus held at a window end | at most 50 fC | 55.69 fC | fast | 40.10 to 55.69 | extracted | not met, pending |
+| array_pattern, entries read back more than 2 mV off | 0 | 0 | every corner | | extracted | met |
+| step_return, phase after the step against the lock before it | at most 1 deg | 0.02 deg | slow | | extracted | met |
+| follower_vcm, VCM follower overshoot after a small current step | at most 20% | 0% | every corner | | extracted | met |
+| follower_vpre, preset-level follower overshoot after a small current step | at most 20% | 0.0009% | slow | 0 to 0.0009 | extracted | met |
+| offset_null_mean, mean signed null of the 40 seeds | -0.5 to 0.5 deg | -0.356 deg | slow | | extracted | met |
+| offset_null_sigma, sigma of the signed null | at most 0.6 deg | 0.532 deg | slow | | extracted | met |
+
+### 5.3 Residual phase of every code
+
+The residual of each code is the largest magnitude over its lock window (the last 100 ns of its calibration dwell), its held window (the 20 ns before OTA_EN rises on a revisit) and its revisit window. Codes 0 to 2 give less than 200 mV of feedback and are shown only. The table below gives the transistor figures (OTA and array extracted) and, below each, the model's own run of the same sequence at the same corner.
+
+| Corner | | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | feedback (mV) | 58.9 | 117.9 | 176.8 | 235.8 | 294.7 | 353.5 | 412.2 | 470.6 |
+| tt | transistors (deg) | 1.117 | 0.217 | 0.205 | 1.164 | 0.288 | 0.299 | 0.314 | 0.790 |
+| tt | model (deg) | 1.338 | 0.476 | 0.494 | 0.676 | 0.810 | 0.485 | 0.476 | 0.468 |
+| slow | feedback (mV) | 59.1 | 118.3 | 177.5 | 236.6 | 295.7 | 354.7 | 413.5 | 472.0 |
+| slow | transistors (deg) | 0.410 | 0.397 | 0.268 | 1.496 | 0.060 | 0.442 | 0.294 | 0.734 |
+| slow | model (deg) | 0.486 | 0.123 | 0.369 | 0.756 | 0.606 | 0.359 | 0.359 | 0.466 |
+| fast | feedback (mV) | 58.5 | 117.1 | 175.7 | 234.3 | 292.9 | 351.4 | 409.8 | 467.9 |
+| fast | transistors (deg) | 0.998 | 0.584 | 0.575 | 0.996 | 0.540 | 0.491 | 0.478 | 0.762 |
+| fast | model (deg) | 1.161 | 0.664 | 0.656 | 0.648 | 0.825 | 0.617 | 0.602 | 0.586 |
+
+The held window of code 3 sets the worst figure at every corner. It is the bus charge of the code visited before (code 0 in calibration) and of the select and enable edges, shared into entry 3 before the OTA is enabled again. In this sequence the model reads the held window of code 3 lower than the transistors (0.65 deg to 0.76 deg against 1.00 deg to 1.50 deg) and that of code 4 higher (0.61 deg to 0.83 deg against 0.06 deg to 0.54 deg), while it agrees within 0.42 deg on the held window of the agreement record (section 8.3). The loop bench runs at a 30 ps step and the model's shifter was fitted at 40 ps, as the agreement record runs, and the bench PA's phase moves by about 0.07 deg a picosecond of step.
+
+![Residual phase of every code at each corner](img/residual_codes.png)
+
+![Residual phase and CTRL through calibration and revisits, typical corner](img/loop_tt.png)
+
+### 5.4 Code change
+
+Each code change moves the bus twice: as OTA_EN and the old select fall, and as the new select rises and shares the bus with its entry. The FB phase follows within a few nanoseconds and comes back to the new entry's phase before OTA_EN rises. The peaks and durations below were read by scripts/plots.py from the loop run at the typical corner (duration: from the edge to the end of the last carrier cycle more than 1 deg from the settled value).
+
+| Change | Edge | Peak | Settled within 1 deg after |
+|---|---|---|---|
+| code 0 to 3 | OTA_EN and SEL0 fall | +7.93 deg | 6.7 ns |
+| code 0 to 3 | SEL3 rises | +11.79 deg | 6.7 ns |
+| code 3 to 7 | OTA_EN and SEL3 fall | +7.15 deg | 6.7 ns |
+| code 3 to 7 | SEL7 rises | +7.97 deg | 5.6 ns |
+| code 7 to 4 | OTA_EN and SEL7 fall | +7.49 deg | 6.7 ns |
+| code 7 to 4 | SEL4 rises | -5.41 deg | 4.4 ns |
+
+![Phase transient at code changes, typical corner](img/code_change_tt.png)
+
+### 5.5 Lock after a step, shifter and hold
+
+The curves below come from the same run. After a 30 deg step of the PA phase at code 7 the loop settles within 1 deg in 217.8 ns at the slow corner, with 12.07% overshoot and 0.02 deg left against the phase before the step. The shifter covers 53.9 deg to 55.1 deg on each side of VREF, with 0.28 dB to 0.55 dB of amplitude variation over plus and minus 45 deg. A deselected entry at 85 C moves by 0.22 mV to 0.24 mV in 20 us (0.082 deg to 0.087 deg at 365 deg/V).
+
+![30 deg step at code 7, slow corner](img/step_slow.png)
+
+![Shifter phase and amplitude against CTRL at each corner](img/shifter_corners.png)
+
+![Hold droop of two deselected entries, fast corner](img/droop_fast.png)
+
+## 6. Sequencer
+
+### 6.1 Operation
+
+After reset every select, PRESET and OTA_EN are low. CAL_START starts the preset, in which each entry in turn is joined to VPRE for PRESET_CYCLES. The sequencer then selects each code from 7 down to 0, drives CODE with it, waits SETTLE_CYCLES with the OTA disabled and enables the OTA for LOCK_CYCLES. Every select is low for one cycle between two entries. After code 0 CAL_DONE rises, and the sequencer follows CODE_IN with the same break and settle at each change and keeps the selected entry refreshed.
+
+A new CODE_IN is taken only after OTA_EN has been high for MIN_REFRESH_CYCLES, because each visit shares the bus with a 2 pF entry and faster changes would average the stored corrections. The code that ends a refresh is the one selected next, even if CODE_IN moves during the break. OTA_EN is low in every break and settle cycle.
+
+### 6.2 Parameters and timing
+
+The cycle counts are parameters of rtl/sequencer.sv, with the defaults below, on a 20 ns clock.
+
+| Parameter | Default | Time | Function |
+|---|---|---|---|
+| PRESET_CYCLES | 3 | 60 ns | preset of one entry |
+| SETTLE_CYCLES | 2 | 40 ns | OTA disabled after each select |
+| LOCK_CYCLES | 20 | 400 ns | lock dwell of each code in calibration |
+| MIN_REFRESH_CYCLES | 15 | 300 ns | least refresh before a new CODE_IN is taken |
+
+Calibration takes 8 x (3 + 1) + 8 x (2 + 20 + 1) = 216 cycles (4.32 us) from CAL_START. A code change in operation takes 18 cycles (360 ns) from the end of one refresh to the end of the next at the shortest.
+
+### 6.3 Logic sign-off
+
+The sequencer is signed off in the loop's configuration by two command benches that no corner bears on. The figures below come from the CI run of c2f961d.
+
+| Figure | Value | Bench |
+|---|---|---|
+| sequencer.reset_unknowns | 0 of 14 output bits | tests/sequencer_tb.sv in Icarus, from reset, while reset is held and right after each reset is applied |
+| sequencer.failures | 0 | benches/sequencer.py: the RTL in ngspice through d_cosim around the Verilog-A model at its typical parameters, through calibration and 24 requested codes, some 20 ns and 40 ns apart |
+| flow.violations | 0 | flow/run.py: detailed-route DRC, antenna and KLayout DRC counts of the stock ORFS flow on sky130hd |
+| flow.setup_slack_ns | 11.88 ns | worst of the slow and fast corners, each timed alone with a 5% derate on the routed design and its parasitics |
+| flow.hold_slack_ns | 0.241 ns | the same, at the fast corner |
+
+The self-checking bench samples every output once a clock cycle and counts a failure for each cycle with more than one select high, a CODE that differs from the selected entry, OTA_EN high with no entry selected or before its select has settled for SETTLE_CYCLES, two visits with no break between them, presets or locks out of order or of the wrong length, a code left before MIN_REFRESH_CYCLES of refresh, and a last request not served. It also counts any entry whose stored phase moves more than 3 deg from its value at the end of its lock (0.56 deg to 2.19 deg at most in that run, the most for code 0). The cycle counts are read from the RTL's defaults.
+
+The flow runs ORFS with SYNTH_HDL_FRONTEND slang, a 20 ns clock on CLK, port budgets of 4 ns from the built clock tree, 35% core utilisation, and repair at the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty views. The slow view is the kit's closest to the specification's slow corner. The fast view at -40 C times hold more tightly than the kit's 100 C view. RST_N is taken to be released by a register on CLK, so its recovery and removal are timed like an input.
+
+## 7. Layout
+
+The OTA and the storage array are drawn by layout/ota.py and layout/storage_array.py, which place every device as shapes on the kit's layers with the klayout.db module and write build/gds. Both pass the kit's KLayout DRC deck and Magic's full rules with no error and match their schematics in LVS, and every bench of the loop runs on their capacitance-only extraction. The figures below come from the CI run of c2f961d.
+
+| Block | Area | Extracted wiring | LVS |
+|---|---|---|---|
+| ota | 36553 um2 | 2416 fF | 27 devices and 7 ports match |
+| storage_array | 14682 um2 | 733 fF | 118 devices and 13 ports match |
+
+The OTA's input pair is a common centroid, ABBA over BAAB in two rows of eight 125 um fingers a side with a dummy at each end of each row. The top sources, the PMOS and NMOS cascodes and the folding sinks are interdigitated pairs, and the two folding branches are routed alike, so fold1 and fold2 differ by less than 1 fF. No check covers the centroid, because a capacitance-only extraction with random mismatch shows no gradient.
+
+The storage array is a row of eight identical entries at a 32.34 um pitch, each a switch, its dummy and a 31.5 um square MIM capacitor, translated and never mirrored. The CTRL bus runs once along the row on met3, about 258 um from the bus dummy to entry 7, and the kit buffers, the idle logic, the bus dummy and the preset switch sit at the left end. Every port and ENTRY0 to ENTRY7 are labelled on metal in the top cell. With the OTA disabled the bus and CTRL together hold 218 fF at the typical corner (the model bench's AC runs), of which about 36 fF is junction that Magic gives the shorted bus dummy twice (design note on the dummies' extracted junctions).
+
+![OTA layout](img/ota_layout.png)
+
+![Storage array layout](img/storage_array_layout.png)
+
+## 8. Behavioural model
+
+### 8.1 Structure
+
+model/wanlock.va is one continuous-time Verilog-A module, compiled by OpenVAF, with no event function. It works in the phase domain: its state is the FB phase error, not the carrier. The terms below are the model's equations, each fitted from a block simulation at the corner.
+
+| Term | Equation | Fitted from |
+|---|---|---|
+| shifter, buffer and PA | residual r = sh(CTRL) + PA phase, through one pole tau_sh; sh is a spline through 25 knots from 0.25 V to 0.85 V | CTRL staircase on the shifter, CML buffer and bench PA at code 7, with the detector on FB |
+| FB amplitude | fa(CTRL - VREF) times the PA amplitude over 0.48 V | the same run |
+| detector | vd = gain(A) sin(r - null(A)), through the hold pole tau_pd; gain and null linear between three FB amplitudes | FB phase steps at 0.12, 0.24 and 0.48 V, detector and OTA wired as the core |
+| OTA | I = ilim tanh(gm (vd - vos) / ilim), rolled off at the window ends, through the mirror pole tau_m, passed to CTRL while OTA_EN is high | DC sweeps and an AC run of the OTA with its output held |
+| CTRL and bus | c_ctrl, plus c_out while OTA_EN is high, 8 kOhm to the bus c_bus | AC runs of the core at VREF with the OTA enabled and disabled |
+| entries | c_entry behind a switch of r_on(level), leakage g_off to the bus and g_junction to the level at rest | AC runs at 0.30 V, VREF and 0.75 V, two 1 us holds |
+| switch and enable charge | channel charge q_sw(level) on the entry and q_sw_bus on the bus, given up as a select rises and taken back as it falls; q_en_fall(CTRL) on CTRL as OTA_EN falls and its opposite as it rises | select and OTA_EN edges on the floating core at 0.30 V, VREF and 0.75 V |
+| preset | PRESET joins the bus to VPRE, a node of c_vpre behind a follower of r_vpre limited to its tail current | operating point and AC run of the core at rest |
+
+The model takes the bench PA's phase and amplitude per code from the same subcircuit as the transistor benches (pa_code in benches/pa_model.spice), so both solve the same case. Its outputs are the residual phase, the FB amplitude, CTRL, the bus and the stored phase of each entry.
+
+### 8.2 Parameters at each corner
+
+The parameters fitted by the model bench at each corner in the CI run of c2f961d are listed below (scripts/datasheet_tables.py writes this table and the next two from the run's logs). The shifter knots sh_00 to sh_24 are the residual at code 7 at CTRL = 0.25 V + k x 25 mV.
+
+| Parameter | Unit | tt | slow | fast |
+|---|---|---|---|---|
+| c_bus | fF | 182.3 | 192 | 170.2 |
+| c_ctrl | fF | 35.58 | 35.54 | 35.68 |
+| c_entry | pF | 2.061 | 2.306 | 1.827 |
+| c_out | fF | 92.21 | 94.2 | 92.62 |
+| c_vpre | pF | 9.836 | 11 | 8.728 |
+| fa0 | V | 0.468 | 0.4688 | 0.4658 |
+| fa1 | V/V | 0.002297 | 0.003156 | 0.001037 |
+| fa2 | V/V2 | 0.0001108 | 0.0005903 | 0.006917 |
+| g_junction | pS | 3.307 | 3.002 | 41.84 |
+| g_off | pS | -0.1507 | 0.004082 | -19.35 |
+| gm | uS | 37.97 | 25.23 | 51.37 |
+| i_vpre | uA | 38.22 | 24.84 | 54.52 |
+| ilim_n | uA | 3.226 | 1.878 | 4.96 |
+| ilim_p | uA | 3.234 | 1.884 | 4.965 |
+| ota_vos | mV | -0.01694 | -0.04158 | -0.001715 |
+| pa_amp_char | V | 0.48 | 0.48 | 0.48 |
+| pd_amp1 | V | 0.1176 | 0.1184 | 0.1168 |
+| pd_amp2 | V | 0.2352 | 0.2367 | 0.2336 |
+| pd_amp3 | V | 0.4701 | 0.4728 | 0.4671 |
+| pd_gain1 | V | 0.09891 | 0.1048 | 0.09335 |
+| pd_gain2 | V | 0.1892 | 0.1995 | 0.1797 |
+| pd_gain3 | V | 0.3286 | 0.3432 | 0.318 |
+| pd_null1 | deg | -0.5043 | -0.3647 | -0.6707 |
+| pd_null2 | deg | -0.4966 | -0.3643 | -0.6481 |
+| pd_null3 | deg | -0.4646 | -0.3443 | -0.5855 |
+| q_en_fall_hi | fC | -4.059 | -2.98 | -4.554 |
+| q_en_fall_lo | fC | 1.4 | 1.671 | 1.281 |
+| q_en_fall_mid | fC | -2.292 | -1.811 | -2.499 |
+| q_sw_bus | fC | -0.8516 | -1.395 | -0.1162 |
+| q_sw_hi | fC | 1.886 | 1.485 | 1.675 |
+| q_sw_lo | fC | -1.77 | -0.9349 | -2.725 |
+| q_sw_mid | fC | 0.7232 | 1.226 | 0.02563 |
+| r_filt | kOhm | 8.5 | 9.305 | 7.569 |
+| r_on_hi | kOhm | 0.685 | 2.86 | 0.4906 |
+| r_on_lo | kOhm | 0.261 | 0.2498 | 0.2705 |
+| r_on_mid | kOhm | 0.3678 | 0.445 | 0.3458 |
+| r_pre | kOhm | 0.3728 | 0.4547 | 0.3499 |
+| r_vpre | kOhm | 6.395 | 7.128 | 5.76 |
+| sh_00 | deg | 61.35 | 60.52 | 63.19 |
+| sh_01 | deg | 60.8 | 60.39 | 62.06 |
+| sh_02 | deg | 59.75 | 60.1 | 60.54 |
+| sh_03 | deg | 57.96 | 59.46 | 58.37 |
+| sh_04 | deg | 55.19 | 57.86 | 55.33 |
+| sh_05 | deg | 51.18 | 54.92 | 50.9 |
+| sh_06 | deg | 45.33 | 49.91 | 45.06 |
+| sh_07 | deg | 37.39 | 42.1 | 37.98 |
+| sh_08 | deg | 28.05 | 31.08 | 30.19 |
+| sh_09 | deg | 18.81 | 18.8 | 22.59 |
+| sh_10 | deg | 10.1 | 7.224 | 14.87 |
+| sh_11 | deg | 1.444 | -3.72 | 7.612 |
+| sh_12 | deg | -6.966 | -15.59 | 0.2111 |
+| sh_13 | deg | -17.94 | -30.15 | -7.706 |
+| sh_14 | deg | -30.02 | -45.13 | -16.76 |
+| sh_15 | deg | -42.53 | -54.71 | -26.98 |
+| sh_16 | deg | -50.95 | -59.11 | -36.97 |
+| sh_17 | deg | -55.47 | -60.94 | -44.3 |
+| sh_18 | deg | -57.8 | -61.71 | -48.97 |
+| sh_19 | deg | -58.95 | -62.06 | -51.63 |
+| sh_20 | deg | -59.52 | -62.23 | -53.13 |
+| sh_21 | deg | -59.82 | -62.32 | -53.98 |
+| sh_22 | deg | -59.99 | -62.37 | -54.45 |
+| sh_23 | deg | -60.09 | -62.4 | -54.73 |
+| sh_24 | deg | -60.17 | -62.42 | -54.89 |
+| tau_m | ns | 16.85 | 24.27 | 13 |
+| tau_pd | ns | 11.37 | 19.81 | 7.992 |
+| tau_sh | ns | 3.495 | 3.702 | 3.55 |
+| v_pre | V | 0.5324 | 0.5273 | 0.5398 |
+| v_rest_bus | V | 0.06557 | 0.1241 | 0.03665 |
+| v_rest_entry | V | 0.03559 | 0.0003037 | 0.01939 |
+| vdd | V | 1.8 | 1.62 | 1.98 |
+| vref | V | 0.5279 | 0.5227 | 0.5347 |
+| win_hi | V | 1.701 | 1.552 | 1.842 |
+| win_lo | V | 0.05892 | 0.04299 | 0.07727 |
+| win_w | V | 0.05216 | 0.0397 | 0.0631 |
+
+### 8.3 Agreement with the transistors
+
+The model bench (model/bench.py) runs the block simulations above at the corner, fits the parameters, runs the model through the loop bench's calibration and revisits, and then runs one short record on the transistors and on the model. In the record code 3 locks from about 21 deg to 27 deg off its final phase (its PA phase is moved by -36 deg), code 7 is refreshed with a correction 31 deg to 40 deg from that of code 3, and code 3 is revisited. The residual is compared one loop time constant after OTA_EN first rises (taken from the transistors' own lock), at the end of the lock dwell, in the held window before OTA_EN rises on the revisit, and at the end of the revisit, with the model averaged over the same whole carrier cycles as the transistors.
+
+The four points of the record at each corner, from the same run, are given below. Both figures of the model meet their limits at every corner, with the least margin at the fast corner (0.451 deg against 0.5 deg at one time constant).
+
+| Corner | Point | Time (ns) | Transistors (deg) | Model (deg) | Difference (deg) |
+|---|---|---|---|---|---|
+| tt | tau | 284.0 | -10.928 | -11.029 | 0.101 |
+| tt | dwell | 645.1 | -0.689 | -0.514 | 0.175 |
+| tt | held | 1065.1 | -3.914 | -3.955 | 0.041 |
+| tt | revisit | 1365.1 | -0.704 | -0.520 | 0.184 |
+| slow | tau | 294.0 | -8.654 | -8.711 | 0.057 |
+| slow | dwell | 645.1 | -0.584 | -0.370 | 0.214 |
+| slow | held | 1065.1 | -3.482 | -3.385 | 0.097 |
+| slow | revisit | 1365.1 | -0.634 | -0.402 | 0.232 |
+| fast | tau | 277.3 | -10.526 | -10.977 | 0.451 |
+| fast | dwell | 645.1 | -0.745 | -0.651 | 0.094 |
+| fast | held | 1065.1 | -4.327 | -4.742 | 0.415 |
+| fast | revisit | 1365.1 | -0.752 | -0.654 | 0.098 |
+
+The model's two figures at each corner are given below.
+
+| Corner | model.residual_max_deg | model.agreement_deg |
+|---|---|---|
+| tt | 0.810 | 0.183 |
+| slow | 0.756 | 0.232 |
+| fast | 0.825 | 0.451 |
+
+![Model against transistors through the agreement record, typical corner](img/model_record_tt.png)
+
+### 8.4 Long records
+
+The long records run on the model outside CI (`make long`), each with the parameters that the model bench fits at its corner. The records below were run on the tree of commit c2f961d, with the cards fitted at the typical and fast corners, and the random record took its codes from a digital source (the change to scripts/long_records.py that followed that commit, design note on the long record's code sources). Neither record is judged by a row, and the figures are the model's.
+
+| Record | Corner | Length | Result |
+|---|---|---|---|
+| random codes at the shortest refresh | tt | 2101 code changes, 761 us, CODE_IN from a seeded generator (seed 1) | residual of codes 3 to 7: held windows at most 1.42 deg (mean 0.55 deg, 1323 windows), end of refresh at most 0.51 deg |
+| hold of every entry, refresh disabled | fast | 1 ms after calibration | every entry drifts by 3.07 deg to 3.36 deg, against no limit; the hold droop row allows 1 deg in 20 us, and the drift is 0.066 deg to 0.067 deg per 20 us |
+
+The hold record shows that an entry left without refresh for 1 ms at 85 C moves by about 3 deg, at the edge of the residual budget, so the sequencer's refresh is needed. In operation the selected entry is refreshed continuously and the others are visited whenever their code is asked for.
+
+![Histogram of the residual phase in the long random record, model, typical corner](img/long_histogram.png)
+
+## 9. Verification
+
+### 9.1 Sign-off
+
+The project is signed off by the `signoff` command, and only SIGNOFF PASS from `signoff run` is signed off. `make test` runs the unit tests, the sequencer testbench in Icarus and `signoff run` on each configuration below, then prints signoff/pending, the list of rows not met yet. `.ci/run` installs the Debian packages it needs and runs `make test`.
+
+| Configuration | Kind | Holds |
+|---|---|---|
+| signoff/wanlock.toml | models | every row of the specification and of the project, the model, the sequencer and its flow, three planted faults |
+| signoff/ota.toml | analog | the drawn OTA's DRC, LVS and extraction, and the offset row on it alone |
+| signoff/storage_array.toml | analog | the drawn array's DRC, LVS and extraction, hold droop on it alone, and the layout fault |
+
+### 9.2 Benches
+
+Each bench is a plain ngspice deck in benches/ with a Python script where meas is not enough, or a command bench that runs its own decks. The measurement code is in measure/ and model/, with tests in tests/. The wall time of one run of each bench in the CI run of c2f961d is given below. Eight simulations and the flow's two threads shared the eight cores, so a run took up to 1.5 times its CPU time alone.
+
+| Bench | Runs | Minutes a run in CI | Plan |
+|---|---|---|---|
+| loop | 3 corners | 21.7 to 21.9 (14.6 to 14.8 CPU minutes alone) | 10 |
+| model | 3 corners, and 3 more under the model fault | 6.9 to 7.3 | 8 |
+| step | 3 corners | 6.2 to 6.5 | 3 |
+| flow | once | 4.3 | 5 with the sequencer |
+| follower | 3 corners | 2.4 to 2.7 | |
+| window | 3 corners | 1.2 | |
+| droop | fast, in two configurations | 1.2 | 3 |
+| shifter | 3 corners | 0.2 to 0.3 | 2 |
+| offset | 40 seeds at slow, in two configurations | 0.2 to 0.3 a seed | 0.5 for the 40 |
+| startup, array, sequencer | 3 corners, 3 corners, once | 0.1 to 0.2 | 1 |
+
+The whole .ci/run took 30.9 minutes on 8 cores and 145 CPU minutes, of which the loop configuration's benches took 22 minutes and its fault reruns 6.8 minutes. The model bench fits its parameters in about one CPU minute, and most of its time is the 1.4 us transistor record.
+
+### 9.3 Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, after which the named row must fail.
+
+| Fault | Patch | Must fail | Result in the CI run of c2f961d |
+|---|---|---|---|
+| shifter degeneration resistor entered ten times too long | tests/faults/shifter_degeneration.patch | shifter_range | caught, 35.15 deg at fast (35.15 to 43.19) |
+| Q-cell LO inputs exchanged, reversing the shifter's slope | tests/faults/shifter_q_swapped.patch | model_residual | caught, 70.30 deg at slow (62.28 to 70.30) |
+| OTA_EN left high through the break | tests/faults/enable_through_break.patch | sequencer_bench | caught, 70 failed checks |
+| entry dummy gate on its neighbour's net | tests/faults/array_dummy_gate.patch (storage array configuration) | lvs | caught |
+
+Under the Q-cell fault the model bench fits the reversed slope from the shifter's own run, and the model runs to the end of the shifter's range (62.3 deg to 70.3 deg in the CI run), so model_residual fails at every corner.
+
+### 9.4 Crossed corners
+
+Each block's short bench was also run outside CI at the crossings that the specification's ranges allow (doc/crossed-corners.md). Every row holds at every crossing except the margin on the detector's null, which reaches -0.76 deg at fast transistors and cold against 0.5 deg (schematic, runs of 9cab2d0). The offset row itself holds there, and the miss is listed as pending.
+
+### 9.5 Open items
+
+signoff/pending lists every row that is not met yet, with its best figure and the attempts recorded so far. CI prints it.
+
+| Item | Best figure | Attempts |
+|---|---|---|
+| enable_charge (project row) | 55.7 fC at fast (50.0 tt, 40.1 slow) against 50 fC, OTA extracted | none yet; the schematic gives 16 fC to 20 fC, and the extracted branch and folding-node wiring is the likely cause (design note on the enable charge with the OTA extracted) |
+| margin of the detector's null at the crossed corner ff, 1.98 V, -40 C | -0.76 deg against 0.5 deg (sf -0.54 deg), schematic | 1 of 3 (4 pF hold capacitors reached -0.54 deg but raised the slow overshoot to 17.3%) |
+| residual_low_stretch (stretch row, gates nothing) | 1.16 deg at tt against 1 deg | none |
+
+### 9.6 Documents
+
+doc/design_review.rst keeps the review findings and the test that covers each. doc/notes/ holds one short note for each design failure met, with its cause and fix. The plots in doc/img/ are written by scripts/plots.py (`make plots`) from the runs that their titles and this datasheet name, and the layout pictures by scripts/layout_png.py.
