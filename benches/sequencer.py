@@ -32,14 +32,8 @@ def rtl_counts():
 
 def model_check(folder):
     counts = rtl_counts()
-    for name, value in counts.items():
-        setattr(sequence, name, value)
     runner = Runner(folder, supply=SUPPLY)
-    target = os.path.join(runner.folder, "wanlock.osdi")
-    done = subprocess.run(["openvaf", os.path.join(ROOT, "model", "wanlock.va"), "-o", target],
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise SimulationError("openvaf failed")
+    runner.compile_model()
     with open(os.path.join(ROOT, "model", "decks", "sequencer_check.sp")) as handle:
         runner.run("sequencer_check", handle.read(), blocks=False)
 
@@ -48,7 +42,7 @@ def model_check(folder):
     names = ["sel%d" % k for k in range(8)] + ["preset", "ota_en", "cal_done", "code0", "code1", "code2"]
     traces = {name: raw.trace(plot, name) for name in names}
     state = sequence.cycles_of(time, traces, FIRST_EDGE, PERIOD, SUPPLY)
-    failures = sequence.check(state, REQUESTS)
+    failures = sequence.check(state, REQUESTS, counts)
 
     # stored phase of every code against its lock
     held = {code: raw.trace(plot, "held%d" % code) for code in range(8)}

@@ -8,6 +8,8 @@ SETTLE_CYCLES = 2
 LOCK_CYCLES = 20
 MIN_REFRESH_CYCLES = 15
 STORED_LIMIT_DEG = 3.0
+DEFAULT_COUNTS = {"PRESET_CYCLES": PRESET_CYCLES, "SETTLE_CYCLES": SETTLE_CYCLES,
+                  "LOCK_CYCLES": LOCK_CYCLES, "MIN_REFRESH_CYCLES": MIN_REFRESH_CYCLES}
 
 
 def per_cycle(time, trace, first_edge, period, threshold, delay=None):
@@ -64,12 +66,17 @@ def lock_ends(state, first_edge, period):
     return ends
 
 
-def check(state, requests=None):
+def check(state, requests=None, counts=None):
     """Failed checks of the sequencer's timing rules, as a list of strings.
 
     state is from cycles_of. requests, if given, is the list of CODE_IN
     values applied after calibration, in order; the last must be served.
+    counts holds the RTL's PRESET_CYCLES, SETTLE_CYCLES, LOCK_CYCLES and
+    MIN_REFRESH_CYCLES, the module's defaults where it is not given.
     """
+    counts = dict(DEFAULT_COUNTS, **(counts or {}))
+    preset_cycles, settle_cycles = counts["PRESET_CYCLES"], counts["SETTLE_CYCLES"]
+    lock_cycles, refresh_cycles = counts["LOCK_CYCLES"], counts["MIN_REFRESH_CYCLES"]
     select = np.asarray(state["sel"], dtype=bool)
     preset = np.asarray(state["preset"], dtype=bool)
     enable = np.asarray(state["ota_en"], dtype=bool)
@@ -94,8 +101,8 @@ def check(state, requests=None):
         if entry < 0 or preset[cycle]:
             failures.append("cycle %d: OTA_EN high with no entry selected or in preset" % cycle)
             continue
-        earlier = selected[max(cycle - SETTLE_CYCLES, 0):cycle]
-        if cycle < SETTLE_CYCLES or np.any(earlier != entry):
+        earlier = selected[max(cycle - settle_cycles, 0):cycle]
+        if cycle < settle_cycles or np.any(earlier != entry):
             failures.append("cycle %d: OTA_EN high before SEL%d settled" % (cycle, entry))
 
     # a break of one cycle or more between two visits
@@ -116,13 +123,13 @@ def check(state, requests=None):
     if [run[0] for run in presets] != list(range(8)):
         failures.append("presets in order %s" % [run[0] for run in presets])
     for entry, start, end in presets:
-        if end - start + 1 != PRESET_CYCLES:
+        if end - start + 1 != preset_cycles:
             failures.append("preset of entry %d lasted %d cycles" % (entry, end - start + 1))
     if [run[0] for run in locks] != list(range(7, -1, -1)):
         failures.append("locks in order %s" % [run[0] for run in locks])
     for entry, start, end in locks:
         lit = int(np.sum(enable[start:end + 1]))
-        if lit != LOCK_CYCLES:
+        if lit != lock_cycles:
             failures.append("lock of code %d had OTA_EN high for %d cycles" % (entry, lit))
 
     # operation: every code change after its refresh
@@ -130,7 +137,7 @@ def check(state, requests=None):
     for entry, start, end in operation:
         lit = int(np.sum(enable[start:end + 1]))
         finished = end < count - 1
-        if finished and lit < MIN_REFRESH_CYCLES:
+        if finished and lit < refresh_cycles:
             failures.append("code %d left after %d refresh cycles" % (entry, lit))
     if requests:
         if not operation:

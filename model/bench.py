@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 import math
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -17,7 +16,6 @@ from model.spice import Runner, SimulationError  # noqa: E402
 
 QUADRATURE_DEG = -90.0
 FAILING_DEG = 180.0
-SOURCE = os.path.join(ROOT, "model", "wanlock.va")
 DECKS = os.path.join(ROOT, "model", "decks")
 
 
@@ -36,15 +34,6 @@ def model_card(parameters, name="loop_model"):
     lines = [".model %s wanlock_model" % name]
     lines += ["+ %-12s = %.9g" % (key, parameters[key]) for key in sorted(parameters)]
     return "\n".join(lines) + "\n"
-
-
-def compile_model(folder):
-    target = os.path.join(folder, "wanlock.osdi")
-    done = subprocess.run(["openvaf", SOURCE, "-o", target], stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT)
-    if done.returncode != 0 or not os.path.isfile(target):
-        raise SimulationError("openvaf failed: %s" % done.stdout.decode("latin-1")[-400:])
-    return target
 
 
 def deck(name):
@@ -155,7 +144,7 @@ def main():
         card = model_card(parameters)
         with open(runner.path("model_card.spice"), "w") as handle:
             handle.write(card)
-        compile_model(runner.folder)
+        runner.compile_model()
 
         try:
             print("residual_max_deg = %.4f" % model_loop(runner, card, supply))

@@ -95,3 +95,12 @@ class Runner:
 
     def path(self, name):
         return os.path.join(self.folder, name)
+
+    def compile_model(self):
+        """Compile model/wanlock.va into the run folder, for the decks' pre_osdi."""
+        target = self.path("wanlock.osdi")
+        done = subprocess.run(["openvaf", os.path.join(ROOT, "model", "wanlock.va"), "-o", target],
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        if done.returncode != 0 or not os.path.isfile(target):
+            raise SimulationError("openvaf failed: %s" % done.stdout.decode("latin-1")[-400:])
+        return target

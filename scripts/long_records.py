@@ -4,7 +4,6 @@
 import argparse
 import json
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -165,8 +164,7 @@ def main():
     with open(arguments.card) as handle:
         card = handle.read()
     runner = Runner(arguments.out, supply=arguments.vdd, minutes=60)
-    subprocess.run(["openvaf", os.path.join(ROOT, "model", "wanlock.va"), "-o",
-                    runner.path("wanlock.osdi")], check=True, stdout=subprocess.DEVNULL)
+    runner.compile_model()
     if arguments.record == "random":
         result = random_codes(runner, card, arguments.vdd)
     else:

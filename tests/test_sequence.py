@@ -137,3 +137,10 @@ def test_stored_drift_needs_a_lock():
         sequence.stored_drift(time, {3: np.zeros(11)}, {})
     with pytest.raises(ValueError):
         sequence.stored_drift(time, {3: np.zeros(10)}, {3: 1e-6})
+
+
+def test_counts_come_from_the_caller():
+    state = schedule(refresh=sequence.MIN_REFRESH_CYCLES - 1)
+    counts = {"MIN_REFRESH_CYCLES": sequence.MIN_REFRESH_CYCLES - 1}
+    assert sequence.check(state, [5, 2], counts) == []
+    assert sequence.check(schedule(), [5, 2], {"LOCK_CYCLES": 21}) != []
