@@ -37,8 +37,8 @@ XMF2   fold2  mirror VSS    VSS   sky130_fd_pr__nfet_01v8      W=45   L=3   AD=1
 * With EN low the output branch is parked on the mirror node instead of
 * being switched off. The folding nodes and cascodes then stay at their
 * working point, so enabling moves only the branch node's own charge.
-XMINP  en_b   EN     VDD    VDD   sky130_fd_pr__pfet_01v8      W=1    L=0.15 AD=0.29 AS=0.29  PD=2.58    PS=2.58    $ minimum
-XMINN  en_b   EN     VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.5  L=0.15 AD=0.15 AS=0.15  PD=1.58    PS=1.58    $ minimum
+XMINP  en_b   EN     VDD    VDD   sky130_fd_pr__pfet_01v8      W=4    L=0.15 AD=1.16 AS=1.16  PD=8.58    PS=8.58    $ en_b within 70 ps of EN on the drawn wiring
+XMINN  en_b   EN     VSS    VSS   sky130_fd_pr__nfet_01v8      W=2    L=0.15 AD=0.58 AS=0.58  PD=4.58    PS=4.58    $ ends the park overlap, see below
 XMON   OUT    EN     branch VSS   sky130_fd_pr__nfet_01v8_lvt  W=2    L=0.15 AD=0.58 AS=0.58  PD=4.58    PS=4.58    $ lvt pair conducts to 0.75 V at slow
 XMOP   OUT    en_b   branch VDD   sky130_fd_pr__pfet_01v8_lvt  W=2    L=0.35 AD=0.58 AS=0.58  PD=4.58    PS=4.58    $ lvt pair conducts to 0.75 V at slow
 XMPKN  mirror en_b   branch VSS   sky130_fd_pr__nfet_01v8_lvt  W=2    L=0.15 AD=0.58 AS=0.58  PD=4.58    PS=4.58    $ as the output gate
