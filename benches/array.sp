@@ -72,7 +72,8 @@ rpreset preset_source preset 50
 * Raised only for the capacitance run
 vforce0 sel0_forced sel0 0
 
-xarr ctrl vref sel0_forced sel1 sel2 sel3 sel4 sel5 sel6 sel7 preset vdd 0 storage_array
+xarr ctrl vref sel0_forced sel1 sel2 sel3 sel4 sel5 sel6 sel7 preset vdd 0
++    entry0 entry1 entry2 entry3 entry4 entry5 entry6 entry7 storage_array
 
 * ----------------------------------------------------------------------------
 * Bus and entry capacitance
@@ -111,8 +112,8 @@ print bus_total_ff entry_pf
 * the written level, and on the bus once it is selected again, against the
 * charge shared between the preset bus and the written level.
 
-save v(ctrl) v(xarr.entry0) v(xarr.entry1) v(xarr.entry2) v(xarr.entry3)
-+ v(xarr.entry4) v(xarr.entry5) v(xarr.entry6) v(xarr.entry7)
+save v(ctrl) v(entry0) v(entry1) v(entry2) v(entry3)
++ v(entry4) v(entry5) v(entry6) v(entry7)
 let stop = reads + 8*slot
 tran 0.1n $&stop 0 5n
 
@@ -126,7 +127,7 @@ foreach entry 0 1 2 3 4 5 6 7
   let entry_read = 99
   let bus_before = 99
   let bus_read   = 99
-  meas tran entry_read find v(xarr.entry$entry) at=$&before
+  meas tran entry_read find v(entry$entry) at=$&before
   meas tran bus_before find v(ctrl) at=$&before
   meas tran bus_read   find v(ctrl) at=$&after
 

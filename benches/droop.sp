@@ -51,9 +51,10 @@ vsel6 sel6 0 0
 vsel7 sel7 0 0
 vpreset preset 0 0
 
-xarr bus vpre sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 preset vdd 0 storage_array
+xarr bus vpre sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 preset vdd 0
++    entry0 entry1 entry2 entry3 entry4 entry5 entry6 entry7 storage_array
 
-.ic v(xarr.entry0)={vlow} v(xarr.entry1)={vhigh}
+.ic v(entry0)={vlow} v(entry1)={vhigh}
 
 * ----------------------------------------------------------------------------
 * Run
@@ -61,7 +62,7 @@ xarr bus vpre sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 preset vdd 0 storage_array
 * The hold runs with the LO off, then the shifter staircase runs with it on,
 * so that the post script converts the drift by the slope at this corner.
 
-.save v(bus) v(xarr.entry0) v(xarr.entry1)
+.save v(bus) v(entry0) v(entry1)
 
 .control
 alterparam lo_amp = 0

@@ -12,8 +12,8 @@ from measure import bias, hold, raw, shifter  # noqa: E402
 FAILING_DEG = 99.0
 
 # instants of the schedule in droop.sp: written, revisited, hold start, hold end
-ENTRY_LOW = ("xarr.entry0", 198e-9, 400e-9, 1.3e-6, 21.3e-6)
-ENTRY_HIGH = ("xarr.entry1", 798e-9, 1000e-9, 21.5e-6, 41.5e-6)
+ENTRY_LOW = ("entry0", 198e-9, 400e-9, 1.3e-6, 21.3e-6)
+ENTRY_HIGH = ("entry1", 798e-9, 1000e-9, 21.5e-6, 41.5e-6)
 
 
 def slope_max(folder):

@@ -42,7 +42,8 @@ RSEL   sel_s sel0 50
 XPD    fb ref_p ref_n vcm pdp pdn 0 phase_detector
 XOTA   pdp pdn ctrl ota_en ibn vdd 0 ota
 VEN    ota_en 0 0
-XARR   ctrl vpre sel0 0 0 0 0 0 0 0 preset vdd 0 storage_array
+XARR   ctrl vpre sel0 0 0 0 0 0 0 0 preset vdd 0
++      entry0 entry1 entry2 entry3 entry4 entry5 entry6 entry7 storage_array
 XPS    loip loin loqp loqn ctrl vref vlob ibps psp psn vdd 0 phase_shifter
 RLOIP  loip 0 50
 RLOIN  loin 0 50

@@ -37,7 +37,8 @@ XENB   en_in 0 0 vdd vdd ota_en sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------- OTA, entry and next stage
 XOTA   inp inn ctrl ota_en ibn vdd 0 ota
-XARR   ctrl vpre sel0 0 0 0 0 0 0 0 preset vdd 0 storage_array
+XARR   ctrl vpre sel0 0 0 0 0 0 0 0 preset vdd 0
++      entry0 entry1 entry2 entry3 entry4 entry5 entry6 entry7 storage_array
 XPS    loip loin loqp loqn ctrl vref vlob ibps psp psn vdd 0 phase_shifter
 RLOIP  loip 0 50
 RLOIN  loin 0 50
@@ -52,7 +53,7 @@ RHOLD  hold_s hold {hold_ohm}
 VBUS   ctrl hold 0
 
 .control
-save v(xarr.entry0) v(ctrl) i(vbus) i(vib) v(vref) v(vcm)
+save v(entry0) v(ctrl) i(vbus) i(vib) v(vref) v(vcm)
 op
 write window_op.raw i(vib) v(vref) v(vcm)
 
@@ -60,11 +61,11 @@ write window_op.raw i(vib) v(vref) v(vcm)
 alterparam drive = -0.12
 reset
 tran 0.2n 700n
-write window_low.raw v(xarr.entry0)
+write window_low.raw v(entry0)
 alterparam drive = 0.12
 reset
 tran 0.2n 700n
-write window_high.raw v(xarr.entry0)
+write window_high.raw v(entry0)
 
 * enable charge into a bus held at each window end, no input; the enable
 * is high from 20 ns to 120 ns

@@ -99,8 +99,8 @@ def main():
         if not bias_alive(folder):
             raise ValueError("the bias is dead")
         result = {
-            "low_v": settled(plot(folder, "window_low.raw"), "xarr.entry0"),
-            "high_v": settled(plot(folder, "window_high.raw"), "xarr.entry0"),
+            "low_v": settled(plot(folder, "window_low.raw"), "entry0"),
+            "high_v": settled(plot(folder, "window_high.raw"), "entry0"),
         }
         result |= linear_figures(folder)
         low_end = charges(plot(folder, "window_charge_low.raw"))

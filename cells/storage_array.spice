@@ -3,6 +3,7 @@
 * ============================================================================
 
 .subckt storage_array CTRL VREF SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 PRESET VDD VSS
++ ENTRY0 ENTRY1 ENTRY2 ENTRY3 ENTRY4 ENTRY5 ENTRY6 ENTRY7
 
 * ----------------------------------------------------------------------------
 * Select drivers

@@ -3,6 +3,7 @@
 * ----------------------------------------------------------------------------
 .subckt wanlock VDD VSS LOI_P LOI_N LOQ_P LOQ_N REF_P REF_N FB OUT_P OUT_N
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 PRESET OTA_EN
++ SENSE0 SENSE1 SENSE2 SENSE3 SENSE4 SENSE5 SENSE6 SENSE7 PRECHARGE
 
 * ---------------------------------------------------------------- references
 XBIAS  VDD VSS vref vcm vlob ibota ibps ibcml vpre bias
@@ -13,7 +14,15 @@ XOTA   pdp pdn ctrl ota_en ibota VDD VSS ota
 XENB   OTA_EN VSS VSS VDD VDD ota_en sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------- storage
-XARR   ctrl_array vpre SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 PRESET VDD VSS storage_array
+XARR   ctrl_array vpre SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 PRESET VDD VSS
++      entry0 entry1 entry2 entry3 entry4 entry5 entry6 entry7 storage_array
+
+* ---------------------------------------------------------------- bus precharge
+* Drives the bus to the next entry's level while every select is open, so
+* the select shares nothing of the previous code's correction into it.
+XPRE   entry0 entry1 entry2 entry3 entry4 entry5 entry6 entry7
++      SENSE0 SENSE1 SENSE2 SENSE3 SENSE4 SENSE5 SENSE6 SENSE7 PRECHARGE
++      ctrl_array ibota VDD VSS precharge
 
 * ---------------------------------------------------------------- loop filter
 * The shifter and the OTA sit on one side of this resistor and the selected
@@ -29,4 +38,5 @@ XCML   psp psn OUT_P OUT_N ibcml VDD VSS cml_buffer
 * ---------------------------------------------------------------- routes
 XWIRE  ctrl vref vcm vlob pdp pdn psp psn OUT_P OUT_N FB REF_P REF_N
 +      LOI_P LOI_N LOQ_P LOQ_N ota_en wire_loads
+XSENSE entry0 entry1 entry2 entry3 entry4 entry5 entry6 entry7 sense_lines
 .ends

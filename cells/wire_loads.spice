@@ -31,3 +31,19 @@ CLOQN  LOQ_N 0  20f
 CVLOB  VLOB  0  10f
 CEN    OTA_EN 0 10f
 .ends
+
+* ----------------------------------------------------------------------------
+* Sense lines from the entries to the precharge follower
+* ----------------------------------------------------------------------------
+* Each line runs from its entry along the row to the follower at the array
+* end. The row is about 260 um long, so every line is taken at its longest.
+.subckt sense_lines ENTRY0 ENTRY1 ENTRY2 ENTRY3 ENTRY4 ENTRY5 ENTRY6 ENTRY7
+CSL0   ENTRY0 0  26f
+CSL1   ENTRY1 0  26f
+CSL2   ENTRY2 0  26f
+CSL3   ENTRY3 0  26f
+CSL4   ENTRY4 0  26f
+CSL5   ENTRY5 0  26f
+CSL6   ENTRY6 0  26f
+CSL7   ENTRY7 0  26f
+.ends

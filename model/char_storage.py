@@ -285,7 +285,7 @@ def _fall(runner, suffix, level, enabled):
         "write storage_fall.raw", "write storage_fall_%s.raw" % suffix))
     plot = _plot(runner, "storage_fall_%s.raw" % suffix)
     _alive(plot, "storage_fall")
-    return _vector(plot, "time"), raw.trace(plot, "xarr.entry3"), raw.trace(plot, "ctrl_array")
+    return _vector(plot, "time"), raw.trace(plot, "entry3"), raw.trace(plot, "ctrl_array")
 
 
 def measure(runner):
@@ -307,7 +307,7 @@ def measure(runner):
     runner.run("storage_cold", _body("storage_cold"))
     rest = _plot(runner, "storage_cold_op.raw")
     _alive(rest, "storage_cold")
-    found["v_rest_entry"] = float(raw.trace(rest, "xarr.entry3")[0])
+    found["v_rest_entry"] = float(raw.trace(rest, "entry3")[0])
     found["v_rest_bus"] = float(raw.trace(rest, "ctrl_array")[0])
     found["i_vpre"] = abs(float(_vector(rest, "i(@m.xbias.xmpt.msky130_fd_pr__pfet_01v8[id])")[0].real))
     frequency, plot = _sweep(runner, "cold_ac")
@@ -321,8 +321,8 @@ def measure(runner):
     plot = _plot(runner, "storage_leak.raw")
     _alive(plot, "storage_leak")
     time = _vector(plot, "time")
-    falling = (LEVEL_HIGH_V, LEVEL_LOW_V, slope(time, raw.trace(plot, "xfall.entry3"), LEAK_SKIP_S))
-    rising = (LEVEL_LOW_V, LEVEL_HIGH_V, slope(time, raw.trace(plot, "xrise.entry3"), LEAK_SKIP_S))
+    falling = (LEVEL_HIGH_V, LEVEL_LOW_V, slope(time, raw.trace(plot, "fall3"), LEAK_SKIP_S))
+    rising = (LEVEL_LOW_V, LEVEL_HIGH_V, slope(time, raw.trace(plot, "rise3"), LEAK_SKIP_S))
     found["g_off"], found["g_junction"] = leak_terms(found["c_entry"], falling, rising,
                                                      found["v_rest_entry"])
 

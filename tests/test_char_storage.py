@@ -242,9 +242,9 @@ def test_missing_results_raise(tmp_path):
 
 def test_decks_probe_the_named_nodes():
     probes = {"storage_ac": ["xbias.ns", "i(vbus)", "i(vctrl)", "v(vpre)"],
-              "storage_leak": ["xfall.entry3", "xrise.entry3", "xbias.ns"],
-              "storage_fall": ["xarr.entry3", "ctrl_array", "xbias.ns"],
-              "storage_cold": ["xarr.entry3", "ctrl_array", "xbias.ns", "xmpt", "v(vpre)"]}
+              "storage_leak": ["fall3", "rise3", "xbias.ns"],
+              "storage_fall": ["entry3", "ctrl_array", "xbias.ns"],
+              "storage_cold": ["entry3", "ctrl_array", "xbias.ns", "xmpt", "v(vpre)"]}
     for name, nodes in probes.items():
         body = char_storage._body(name, level_low=0.3, level_high=0.75)
         for node in nodes:

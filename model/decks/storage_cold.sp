@@ -45,7 +45,8 @@ VSEL7  sel7 0 0
 XPD    fb ref_p ref_n vcm pdp pdn 0 phase_detector
 XOTA   pdp pdn ctrl ota_en ibota vdd 0 ota
 XENB   en_in 0 0 vdd vdd ota_en sky130_fd_sc_hd__buf_2
-XARR   ctrl_array vpre sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 preset vdd 0 storage_array
+XARR   ctrl_array vpre sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 preset vdd 0
++      entry0 entry1 entry2 entry3 entry4 entry5 entry6 entry7 storage_array
 XFILT  ctrl ctrl_array 0 sky130_fd_pr__res_high_po W=1 L=25
 XPS    loi_p loi_n loq_p loq_n ctrl vref vlob ibps psp psn vdd 0 phase_shifter
 XCML   psp psn out_p out_n ibcml vdd 0 cml_buffer
@@ -59,7 +60,7 @@ ITEST  0 vpre dc 0 ac 1
 
 * ---------------------------------------------------------------- run
 .control
-save v(ctrl) v(ctrl_array) v(xarr.entry3) v(vpre) v(xbias.ns) @m.xbias.xmpt.msky130_fd_pr__pfet_01v8[id]
+save v(ctrl) v(ctrl_array) v(entry3) v(vpre) v(xbias.ns) @m.xbias.xmpt.msky130_fd_pr__pfet_01v8[id]
 op
 write storage_cold_op.raw
 ac dec 20 1e4 1e9

@@ -1,0 +1,60 @@
+* ============================================================================
+* precharge.spice    Bus precharge follower with entry sense switches
+* ============================================================================
+
+.subckt precharge ENTRY0 ENTRY1 ENTRY2 ENTRY3 ENTRY4 ENTRY5 ENTRY6 ENTRY7
++ SENSE0 SENSE1 SENSE2 SENSE3 SENSE4 SENSE5 SENSE6 SENSE7 PRECHARGE BUS IBN VDD VSS
+
+* ----------------------------------------------------------------------------
+* Gate drivers
+* ----------------------------------------------------------------------------
+XBS0  SENSE0    VSS VSS VDD VDD GS0   sky130_fd_sc_hd__buf_1 $ as the select drivers
+XBS1  SENSE1    VSS VSS VDD VDD GS1   sky130_fd_sc_hd__buf_1 $ as the select drivers
+XBS2  SENSE2    VSS VSS VDD VDD GS2   sky130_fd_sc_hd__buf_1 $ as the select drivers
+XBS3  SENSE3    VSS VSS VDD VDD GS3   sky130_fd_sc_hd__buf_1 $ as the select drivers
+XBS4  SENSE4    VSS VSS VDD VDD GS4   sky130_fd_sc_hd__buf_1 $ as the select drivers
+XBS5  SENSE5    VSS VSS VDD VDD GS5   sky130_fd_sc_hd__buf_1 $ as the select drivers
+XBS6  SENSE6    VSS VSS VDD VDD GS6   sky130_fd_sc_hd__buf_1 $ as the select drivers
+XBS7  SENSE7    VSS VSS VDD VDD GS7   sky130_fd_sc_hd__buf_1 $ as the select drivers
+XBD   PRECHARGE VSS VSS VDD VDD DRIVE sky130_fd_sc_hd__buf_1 $ as the select drivers
+
+* ----------------------------------------------------------------------------
+* Sense switches
+* ----------------------------------------------------------------------------
+* The switches sit here, at the follower's input, so the node they share
+* holds only their drains and one gate. It keeps the entry sensed last and
+* gives a share of it to the next, which a long sense line would make large.
+XSS0  ENTRY0 GS0 SENSE VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.12 AS=0.12 PD=1.42 PS=1.42 $ smallest, conducts to 0.75 V at slow
+XSS1  ENTRY1 GS1 SENSE VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.12 AS=0.12 PD=1.42 PS=1.42 $ smallest, conducts to 0.75 V at slow
+XSS2  ENTRY2 GS2 SENSE VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.12 AS=0.12 PD=1.42 PS=1.42 $ smallest, conducts to 0.75 V at slow
+XSS3  ENTRY3 GS3 SENSE VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.12 AS=0.12 PD=1.42 PS=1.42 $ smallest, conducts to 0.75 V at slow
+XSS4  ENTRY4 GS4 SENSE VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.12 AS=0.12 PD=1.42 PS=1.42 $ smallest, conducts to 0.75 V at slow
+XSS5  ENTRY5 GS5 SENSE VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.12 AS=0.12 PD=1.42 PS=1.42 $ smallest, conducts to 0.75 V at slow
+XSS6  ENTRY6 GS6 SENSE VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.12 AS=0.12 PD=1.42 PS=1.42 $ smallest, conducts to 0.75 V at slow
+XSS7  ENTRY7 GS7 SENSE VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.12 AS=0.12 PD=1.42 PS=1.42 $ smallest, conducts to 0.75 V at slow
+
+* ----------------------------------------------------------------------------
+* Bias
+* ----------------------------------------------------------------------------
+XMB   PBIAS IBN   VSS VSS sky130_fd_pr__nfet_01v8  W=10 L=4   AD=2.9  AS=2.9  PD=20.58 PS=20.58 $ copies the OTA's 10 uA diode
+XMPD  PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8  W=10 L=2   AD=2.9  AS=2.9  PD=20.58 PS=20.58 $ 10 uA diode
+XMT   TAIL  PBIAS VDD VDD sky130_fd_pr__pfet_01v8  W=10 L=2   AD=2.9  AS=2.9  PD=20.58 PS=20.58 $ 10 uA tail, slews the bus at 45 mV/ns
+
+* ----------------------------------------------------------------------------
+* Follower
+* ----------------------------------------------------------------------------
+* The output stays in its own loop while released, so the next precharge
+* starts from the last level and not from a rail. The pair sits in its own
+* well on the tail: its gate-to-body charge in weak inversion would
+* otherwise be taken from each newly sensed entry.
+XMI1  MIRROR SENSE  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58 $ lvt senses 0.30 V at slow, 5.4 mV pair sigma
+XMI2  OUT    OUT    TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58 $ lvt senses 0.30 V at slow, 5.4 mV pair sigma
+XMN1  MIRROR MIRROR VSS  VSS sky130_fd_pr__nfet_01v8     W=2 L=1 AD=0.58 AS=0.58 PD=4.58  PS=4.58  $ small gates keep the mirror pole above the follower's unity gain
+XMN2  OUT    MIRROR VSS  VSS sky130_fd_pr__nfet_01v8     W=2 L=1 AD=0.58 AS=0.58 PD=4.58  PS=4.58  $ small gates keep the mirror pole above the follower's unity gain
+
+* ----------------------------------------------------------------------------
+* Drive switch
+* ----------------------------------------------------------------------------
+XSD   OUT DRIVE BUS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58 $ 2 kOhm at 0.75 V slow, 0.6 fC left on the bus
+
+.ends precharge
