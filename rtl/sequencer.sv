@@ -6,6 +6,7 @@
 
 module sequencer #(
     parameter int PRESET_CYCLES      = 3,
+    parameter int PRECHARGE_CYCLES   = 2,
     parameter int SETTLE_CYCLES      = 2,
     // Code 3 locks with a time constant near 60 ns, so 20 cycles (400 ns)
     // take a 10 degree preset error well below 0.1 degree.
@@ -14,7 +15,10 @@ module sequencer #(
     // about 7% of their difference. 15 cycles (300 ns, five time constants
     // of code 3) of refresh restore the entry before the next code may take
     // the bus.
-    parameter int MIN_REFRESH_CYCLES = 15
+    parameter int MIN_REFRESH_CYCLES = 15,
+    // 34 us at 50 MHz. The extracted droop at the fast corner is 0.0874 deg
+    // in 20 us, and the droop line of the budget is 0.15 deg.
+    parameter int MAX_AGE_CYCLES     = 1700
 ) (
     input  logic       CLK,
     input  logic       RST_N,
@@ -24,7 +28,10 @@ module sequencer #(
     output logic       CAL_DONE,
     output logic [7:0] SEL,
     output logic       PRESET,
-    output logic       OTA_EN
+    output logic       OTA_EN,
+    output logic [7:0] SENSE,
+    output logic       PRECHARGE,
+    output logic       STALE
 );
 
     // ------------------------------------------------------------------------
@@ -35,29 +42,44 @@ module sequencer #(
         IDLE,
         PRESET_HOLD,
         BREAK,
+        PRECHARGE_BUS,
+        RELEASE,
         SETTLE,
         CHARGE
     } state_t;
 
-    // Wide enough for the longest of the four counts
-    localparam int COUNT_WIDTH = $clog2(PRESET_CYCLES + SETTLE_CYCLES + LOCK_CYCLES + MIN_REFRESH_CYCLES + 1);
+    // Wide enough for the longest of the counts
+    localparam int COUNT_WIDTH = $clog2(PRESET_CYCLES + PRECHARGE_CYCLES + SETTLE_CYCLES
+                                        + LOCK_CYCLES + MIN_REFRESH_CYCLES + 1);
 
     state_t                 state;
     logic [COUNT_WIDTH-1:0] count;
     logic                   presetting;
     logic [2:0]             target;
+    logic [2:0]             next_code;
 
     // Cycles spent in the present state
     logic count_done;
 
     always_comb begin
         case (state)
-            PRESET_HOLD: count_done = count >= COUNT_WIDTH'(PRESET_CYCLES);
-            SETTLE:      count_done = count >= COUNT_WIDTH'(SETTLE_CYCLES);
-            CHARGE:      count_done = CAL_DONE ? count >= COUNT_WIDTH'(MIN_REFRESH_CYCLES)
-                                               : count >= COUNT_WIDTH'(LOCK_CYCLES);
-            default:     count_done = 1'b0;
+            PRESET_HOLD:   count_done = count >= COUNT_WIDTH'(PRESET_CYCLES);
+            PRECHARGE_BUS: count_done = count >= COUNT_WIDTH'(PRECHARGE_CYCLES);
+            SETTLE:        count_done = count >= COUNT_WIDTH'(SETTLE_CYCLES);
+            CHARGE:        count_done = CAL_DONE ? count >= COUNT_WIDTH'(MIN_REFRESH_CYCLES)
+                                                 : count >= COUNT_WIDTH'(LOCK_CYCLES);
+            default:       count_done = 1'b0;
         endcase
+    end
+
+    // Code locked or refreshed after the break
+    always_comb begin
+        if (presetting)
+            next_code = 3'd7;
+        else if (!CAL_DONE)
+            next_code = CODE - 1'b1;
+        else
+            next_code = target;
     end
 
     // ------------------------------------------------------------------------
@@ -75,6 +97,8 @@ module sequencer #(
             SEL        <= 8'd0;
             PRESET     <= 1'b0;
             OTA_EN     <= 1'b0;
+            SENSE      <= 8'd0;
+            PRECHARGE  <= 1'b0;
         end else begin
             case (state)
 
@@ -107,20 +131,32 @@ module sequencer #(
                         CODE   <= CODE + 1'b1;
                         SEL    <= 8'd1 << (CODE + 1'b1);
                         PRESET <= 1'b1;
-                    end else if (presetting) begin
-                        state      <= SETTLE;
-                        presetting <= 1'b0;
-                        CODE       <= 3'd7;
-                        SEL        <= 8'h80;
-                    end else if (!CAL_DONE) begin
-                        state <= SETTLE;
-                        CODE  <= CODE - 1'b1;
-                        SEL   <= 8'd1 << (CODE - 1'b1);
                     end else begin
-                        state <= SETTLE;
-                        CODE  <= target;
-                        SEL   <= 8'd1 << target;
+                        // CODE moves with the bus, so the PA's step and its
+                        // correction start at the same edge.
+                        state      <= PRECHARGE_BUS;
+                        presetting <= 1'b0;
+                        CODE       <= next_code;
+                        SENSE      <= 8'd1 << next_code;
+                        PRECHARGE  <= 1'b1;
                     end
+                end
+
+                PRECHARGE_BUS: begin
+                    if (count_done) begin
+                        state     <= RELEASE;
+                        SENSE     <= 8'd0;
+                        PRECHARGE <= 1'b0;
+                    end else begin
+                        count <= count + 1'b1;
+                    end
+                end
+
+                // One cycle with the buffer released before the select closes
+                RELEASE: begin
+                    state <= SETTLE;
+                    count <= COUNT_WIDTH'(1);
+                    SEL   <= 8'd1 << CODE;
                 end
 
                 SETTLE: begin
@@ -150,14 +186,48 @@ module sequencer #(
                 end
 
                 default: begin
-                    state  <= IDLE;
-                    SEL    <= 8'd0;
-                    PRESET <= 1'b0;
-                    OTA_EN <= 1'b0;
+                    state     <= IDLE;
+                    SEL       <= 8'd0;
+                    PRESET    <= 1'b0;
+                    OTA_EN    <= 1'b0;
+                    SENSE     <= 8'd0;
+                    PRECHARGE <= 1'b0;
                 end
 
             endcase
         end
+    end
+
+    // ------------------------------------------------------------------------
+    // Entry age
+    // ------------------------------------------------------------------------
+
+    // Each count stops one past the limit, which is enough to flag it
+    localparam int AGE_LIMIT = MAX_AGE_CYCLES + 1;
+    localparam int AGE_WIDTH = $clog2(AGE_LIMIT + 1);
+
+    logic [7:0][AGE_WIDTH-1:0] age;
+    logic [7:0]                over_age;
+
+    for (genvar entry = 0; entry < 8; entry++) begin : entry_age
+        always_ff @(posedge CLK or negedge RST_N) begin
+            if (!RST_N)
+                age[entry] <= '0;
+            else if (SEL[entry] && OTA_EN)
+                age[entry] <= '0;
+            else if (age[entry] != AGE_WIDTH'(AGE_LIMIT))
+                age[entry] <= age[entry] + 1'b1;
+        end
+
+        assign over_age[entry] = age[entry] > AGE_WIDTH'(MAX_AGE_CYCLES);
+    end
+
+    // Held low through calibration, while unlocked entries are still aging
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N)
+            STALE <= 1'b0;
+        else
+            STALE <= CAL_DONE && |over_age;
     end
 
 endmodule

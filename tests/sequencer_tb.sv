@@ -7,12 +7,15 @@
 module sequencer_tb;
 
     parameter int PRESET_CYCLES      = 3;
+    parameter int PRECHARGE_CYCLES   = 2;
     parameter int SETTLE_CYCLES      = 2;
     parameter int LOCK_CYCLES        = 20;
     parameter int MIN_REFRESH_CYCLES = 15;
+    parameter int MAX_AGE_CYCLES     = 1700;
 
     localparam real PERIOD       = 20.0;
-    localparam int  CAL_LATENCY  = 8 * (PRESET_CYCLES + 1) + 8 * (SETTLE_CYCLES + LOCK_CYCLES + 1) - 1;
+    localparam int  CHANGE_CYCLES = PRECHARGE_CYCLES + SETTLE_CYCLES + 2;
+    localparam int  CAL_LATENCY  = 8 * (PRESET_CYCLES + 1) + 8 * (CHANGE_CYCLES + LOCK_CYCLES) - 1;
     localparam int  CAL_TIMEOUT  = CAL_LATENCY + 50;
 
     // ------------------------------------------------------------------------
@@ -28,12 +31,17 @@ module sequencer_tb;
     logic [7:0] SEL;
     logic       PRESET;
     logic       OTA_EN;
+    logic [7:0] SENSE;
+    logic       PRECHARGE;
+    logic       STALE;
 
     sequencer #(
         .PRESET_CYCLES      (PRESET_CYCLES),
+        .PRECHARGE_CYCLES   (PRECHARGE_CYCLES),
         .SETTLE_CYCLES      (SETTLE_CYCLES),
         .LOCK_CYCLES        (LOCK_CYCLES),
-        .MIN_REFRESH_CYCLES (MIN_REFRESH_CYCLES)
+        .MIN_REFRESH_CYCLES (MIN_REFRESH_CYCLES),
+        .MAX_AGE_CYCLES     (MAX_AGE_CYCLES)
     ) dut (
         .CLK       (CLK),
         .RST_N     (RST_N),
@@ -43,7 +51,10 @@ module sequencer_tb;
         .CAL_DONE  (CAL_DONE),
         .SEL       (SEL),
         .PRESET    (PRESET),
-        .OTA_EN    (OTA_EN)
+        .OTA_EN    (OTA_EN),
+        .SENSE     (SENSE),
+        .PRECHARGE (PRECHARGE),
+        .STALE     (STALE)
     );
 
     always #(PERIOD / 2) CLK = ~CLK;
@@ -71,6 +82,16 @@ module sequencer_tb;
         MIN_REFRESH,
         CHANGE_TAKEN,
         START_IGNORED,
+        SENSE_SHAPE,
+        SENSE_EXCLUSIVE,
+        SENSE_MATCH,
+        CHANGE_ORDER,
+        CODE_AT_PRECHARGE,
+        PRESET_PLAIN,
+        STALE_MODEL,
+        STALE_CALIBRATION,
+        STALE_RISES,
+        STALE_CLEARS,
         CHECK_COUNT
     } check_t;
 
@@ -78,7 +99,9 @@ module sequencer_tb;
         "reset_known", "reset_values", "idle_quiet", "one_hot", "break_before_make",
         "ota_at_change", "ota_settle", "ota_refresh", "code_aligned", "preset_phase",
         "lock_order", "lock_dwell", "cal_done_time", "cal_done_steady", "follow_code_in",
-        "min_refresh", "change_taken", "start_ignored"
+        "min_refresh", "change_taken", "start_ignored", "sense_shape", "sense_exclusive",
+        "sense_match", "change_order", "code_at_precharge", "preset_plain", "stale_model",
+        "stale_calibration", "stale_rises", "stale_clears"
     };
 
     int violations [CHECK_COUNT];
@@ -89,10 +112,32 @@ module sequencer_tb;
         if (!ok) begin
             violations[id]++;
             if (violations[id] <= 5)
-                $display("FAIL %s at %0d ns: %s (SEL=%b PRESET=%b OTA_EN=%b CODE=%0d CAL_DONE=%b)",
-                         names[id], $time, what, SEL, PRESET, OTA_EN, CODE, CAL_DONE);
+                $display("FAIL %s at %0d ns: %s (SEL=%b PRESET=%b OTA_EN=%b CODE=%0d CAL_DONE=%b SENSE=%b PRECHARGE=%b STALE=%b)",
+                         names[id], $time, what, SEL, PRESET, OTA_EN, CODE, CAL_DONE, SENSE, PRECHARGE, STALE);
         end
     endtask
+
+    // ------------------------------------------------------------------------
+    // Entry ages, counted on the clock edges as the sequencer counts them
+    // ------------------------------------------------------------------------
+
+    // The reference does not saturate, so it also covers the sequencer's
+    // saturating counts.
+    int   unrefreshed [8];
+    logic stale_expected;
+
+    always @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            foreach (unrefreshed[k]) unrefreshed[k] = 0;
+            stale_expected = 1'b0;
+        end else begin
+            stale_expected = 1'b0;
+            foreach (unrefreshed[k])
+                if (CAL_DONE && unrefreshed[k] > MAX_AGE_CYCLES) stale_expected = 1'b1;
+            foreach (unrefreshed[k])
+                unrefreshed[k] = SEL[k] && OTA_EN ? 0 : unrefreshed[k] + 1;
+        end
+    end
 
     // ------------------------------------------------------------------------
     // Monitor, sampled mid-cycle
@@ -107,21 +152,27 @@ module sequencer_tb;
     bit         change_due;
     int         preset_visits [8];
     int         lock_codes [$];
+    logic       last_precharge;
+    logic [2:0] last_code, left_code;
+    logic [7:0] sensed;
+    string      kinds;
 
     // Reduction XOR is used because Icarus 13 returns a wrong $isunknown of
     // a concatenation inside a function or a $display.
     function automatic bit outputs_unknown();
-        return (^{CODE, CAL_DONE, SEL, PRESET, OTA_EN}) === 1'bx;
+        return (^{CODE, CAL_DONE, SEL, PRESET, OTA_EN, SENSE, PRECHARGE, STALE}) === 1'bx;
     endfunction
 
     // Output bits seen at X or Z while RST_N is low. Each bit is compared on
     // its own, clear of the same Icarus fault.
-    logic [13:0] reset_unknown_bits = '0;
+    localparam int OUTPUT_BITS = 24;
+
+    logic [OUTPUT_BITS-1:0] reset_unknown_bits = '0;
 
     task automatic note_reset_outputs();
-        logic [13:0] sampled;
-        sampled = {CODE, CAL_DONE, SEL, PRESET, OTA_EN};
-        for (int i = 0; i < 14; i++)
+        logic [OUTPUT_BITS-1:0] sampled;
+        sampled = {CODE, CAL_DONE, SEL, PRESET, OTA_EN, SENSE, PRECHARGE, STALE};
+        for (int i = 0; i < OUTPUT_BITS; i++)
             if (sampled[i] !== 1'b0 && sampled[i] !== 1'b1) reset_unknown_bits[i] = 1'b1;
     endtask
 
@@ -139,6 +190,11 @@ module sequencer_tb;
         done_at      = -1;
         foreach (preset_visits[i]) preset_visits[i] = 0;
         lock_codes.delete();
+        last_precharge = 1'b0;
+        last_code      = 3'd0;
+        left_code      = 3'd0;
+        sensed         = 8'd0;
+        kinds          = "";
     endtask
 
     always @(negedge CLK) begin
@@ -148,7 +204,8 @@ module sequencer_tb;
 
             if (!RST_N) begin
                 note_reset_outputs();
-                check(RESET_VALUES, {CODE, CAL_DONE, SEL, PRESET, OTA_EN} == '0, "output high in reset");
+                check(RESET_VALUES, {CODE, CAL_DONE, SEL, PRESET, OTA_EN, SENSE, PRECHARGE, STALE} == '0,
+                      "output high in reset");
                 clear_history();
             end else begin
                 monitor_sample();
@@ -156,12 +213,32 @@ module sequencer_tb;
         end
     end
 
-    task automatic monitor_sample();
-        bit rose, fell, in_operation;
+    function automatic bit ends_with(input string history, input string tail);
+        if (history.len() < tail.len())
+            return 1'b0;
+        return history.substr(history.len() - tail.len(), history.len() - 1) == tail;
+    endfunction
 
-        rose         = last_sel == 8'd0 && SEL != 8'd0;
-        fell         = last_sel != 8'd0 && SEL != last_sel;
-        in_operation = last_done;
+    function automatic string precharge_pattern();
+        string pattern = "-";
+        repeat (PRECHARGE_CYCLES) pattern = {pattern, "P"};
+        return {pattern, "-"};
+    endfunction
+
+    function automatic int presets_done();
+        int total = 0;
+        foreach (preset_visits[i]) total += preset_visits[i];
+        return total;
+    endfunction
+
+    task automatic monitor_sample();
+        bit  rose, fell, in_operation, precharge_start;
+        byte kind;
+
+        rose            = last_sel == 8'd0 && SEL != 8'd0;
+        fell            = last_sel != 8'd0 && SEL != last_sel;
+        in_operation    = last_done;
+        precharge_start = PRECHARGE && !last_precharge;
 
         // Select shape
         check(ONE_HOT, $countones(SEL) <= 1, "more than one select");
@@ -215,6 +292,52 @@ module sequencer_tb;
         if (rose && CAL_DONE)
             check(FOLLOW_CODE_IN, SEL == 8'd1 << requested, "selected entry is not the CODE_IN that ended the refresh");
 
+        // Sense switches and precharge buffer
+        check(SENSE_SHAPE, $countones(SENSE) <= 1, "more than one sense switch");
+        check(SENSE_SHAPE, PRECHARGE == (SENSE != 8'd0), "SENSE and PRECHARGE disagree");
+        if (PRECHARGE)
+            check(SENSE_SHAPE, SENSE == 8'd1 << CODE, "sensed entry differs from CODE");
+        if (PRECHARGE || SENSE != 8'd0)
+            check(SENSE_EXCLUSIVE, SEL == 8'd0 && !OTA_EN, "select or OTA_EN high with the buffer on");
+        if (PRECHARGE && last_precharge)
+            check(SENSE_MATCH, SENSE == sensed, "sensed entry moved during the precharge");
+        if (PRECHARGE)
+            sensed = SENSE;
+        if (rose && !PRESET)
+            check(SENSE_MATCH, SEL == sensed, "selected entry is not the one sensed");
+        if (PRECHARGE && !CAL_DONE)
+            check(PRESET_PLAIN, presets_done() == 8, "precharge inside the preset phase");
+        if (rose && PRESET)
+            check(PRESET_PLAIN, presets_done() == 0 ? !ends_with(kinds, "P") : ends_with(kinds, "R-"),
+                  "preset entry not joined straight after a break");
+
+        // Order of a code change, as one letter a cycle: S entry charged or
+        // settling, R preset, P precharge, - every output low
+        if (precharge_start)
+            check(CHANGE_ORDER, ends_with(kinds, "S-") || ends_with(kinds, "R-"),
+                  "precharge not one break cycle after a select");
+        if (rose && !PRESET)
+            check(CHANGE_ORDER, (ends_with(kinds, {"S", precharge_pattern()}) ||
+                                 ends_with(kinds, {"R", precharge_pattern()})),
+                  $sformatf("select after %s", kinds));
+        kind  = PRESET ? "R" : SEL != 8'd0 ? "S" : PRECHARGE ? "P" : "-";
+        kinds = {kinds, string'(kind)};
+        if (kinds.len() > 32)
+            kinds = kinds.substr(1, kinds.len() - 1);
+
+        // CODE moves with the first precharge cycle or a preset, never earlier
+        if (precharge_start)
+            check(CODE_AT_PRECHARGE, last_code == left_code, "CODE moved before the precharge");
+        if (CODE != last_code)
+            check(CODE_AT_PRECHARGE, precharge_start || (PRESET && rose), "CODE moved outside a precharge start");
+        if (SEL != 8'd0)
+            left_code = $clog2(SEL);
+
+        // STALE
+        if (!CAL_DONE)
+            check(STALE_CALIBRATION, !STALE, "STALE high before CAL_DONE");
+        check(STALE_MODEL, STALE == stale_expected, "STALE differs from the entry ages");
+
         ota_high   = OTA_EN ? ota_high + 1 : 0;
         change_due = CAL_DONE && OTA_EN && ota_high >= MIN_REFRESH_CYCLES && CODE_IN != CODE;
 
@@ -231,11 +354,13 @@ module sequencer_tb;
         end
         check(CAL_DONE_STEADY, !(last_done && !CAL_DONE), "CAL_DONE fell without reset");
 
-        last_sel     = SEL;
-        last_ota     = OTA_EN;
-        last_preset  = PRESET;
-        last_done    = CAL_DONE;
-        last_code_in = CODE_IN;
+        last_sel       = SEL;
+        last_ota       = OTA_EN;
+        last_preset    = PRESET;
+        last_done      = CAL_DONE;
+        last_code_in   = CODE_IN;
+        last_precharge = PRECHARGE;
+        last_code      = CODE;
     endtask
 
     // ------------------------------------------------------------------------
@@ -261,7 +386,7 @@ module sequencer_tb;
     endtask
 
     initial begin
-        int          total_failed, total_passed;
+        int          total_failed, total_passed, waited;
         logic [31:0] lcg;
 
         RST_N     = 1'b0;
@@ -278,7 +403,8 @@ module sequencer_tb;
         #3 RST_N = 1'b1;
         repeat (10) begin
             drive_after_edge();
-            check(IDLE_QUIET, {CAL_DONE, SEL, PRESET, OTA_EN} == '0, "output high before CAL_START");
+            check(IDLE_QUIET, {CAL_DONE, SEL, PRESET, OTA_EN, SENSE, PRECHARGE, STALE} == '0,
+                  "output high before CAL_START");
         end
 
         // Calibration from a one-cycle start
@@ -318,20 +444,37 @@ module sequencer_tb;
         drive_after_edge(5);
         check(START_IGNORED, CAL_DONE && !PRESET && SEL == 8'd1 << 2, "CAL_START disturbed operation");
 
+        // Entries left past MAX_AGE_CYCLES, then every entry refreshed in turn
+        drive_after_edge(MAX_AGE_CYCLES + 10);
+        check(STALE_RISES, STALE, "STALE low with entries unrefreshed");
+        for (int step = 1; step <= 8; step++) begin
+            CODE_IN = 3'(2 + step);
+            waited  = 0;
+            while (!(SEL == 8'd1 << CODE_IN && OTA_EN) && waited < 4 * CHANGE_CYCLES) begin
+                drive_after_edge();
+                waited++;
+            end
+            drive_after_edge(MIN_REFRESH_CYCLES);
+        end
+        drive_after_edge(3);
+        check(STALE_CLEARS, !STALE && SEL == 8'd1 << 2, "STALE high after every entry was refreshed");
+
         // Reset in operation, away from a clock edge
         #5 RST_N = 1'b0;
         #1 note_reset_outputs();
-        check(RESET_VALUES, {CODE, CAL_DONE, SEL, PRESET, OTA_EN} == '0, "reset did not clear the outputs at once");
+        check(RESET_VALUES, {CODE, CAL_DONE, SEL, PRESET, OTA_EN, SENSE, PRECHARGE, STALE} == '0,
+              "reset did not clear the outputs at once");
         drive_after_edge(3);
         RST_N = 1'b1;
 
         // Calibration with CAL_START held, then reset in the lock phase
         CODE_IN   = 3'd0;
         CAL_START = 1'b1;
-        drive_after_edge(8 * (PRESET_CYCLES + 1) + 3 * (SETTLE_CYCLES + LOCK_CYCLES + 1) + 7);
+        drive_after_edge(8 * (PRESET_CYCLES + 1) + 3 * (CHANGE_CYCLES + LOCK_CYCLES) + 7);
         #4 RST_N = 1'b0;
         #1 note_reset_outputs();
-        check(RESET_VALUES, {CODE, CAL_DONE, SEL, PRESET, OTA_EN} == '0, "reset in the lock phase");
+        check(RESET_VALUES, {CODE, CAL_DONE, SEL, PRESET, OTA_EN, SENSE, PRECHARGE, STALE} == '0,
+              "reset in the lock phase");
         drive_after_edge(2);
         RST_N = 1'b1;
         wait_done("calibration after reset");
