@@ -82,6 +82,7 @@ ABITS  [code_d2 code_d1 code_d0] [code_in2 code_in1 code_in0] codes_level
 """
     body += """XSEQ   clk rst_n cal_start code_in0 code_in1 code_in2
 +      sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 preset ota_en code0 code1 code2 cal_done
++      sense0 sense1 sense2 sense3 sense4 sense5 sense6 sense7 precharge stale
 +      sequencer_cosim
 .control
 pre_osdi wanlock.osdi

@@ -30,6 +30,7 @@ RCI2   ci2_s code_in2 50
 * ---------------------------------------------------------------- sequencer, PA code, model
 XSEQ   clk rst_n cal_start code_in0 code_in1 code_in2
 +      sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 preset ota_en code0 code1 code2 cal_done
++      sense0 sense1 sense2 sense3 sense4 sense5 sense6 sense7 precharge stale
 +      sequencer_cosim
 XCODE  code0 code1 code2 0 pa_phase pa_amp pa_code
 NLOOP  sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 preset ota_en pa_phase pa_amp

@@ -42,6 +42,7 @@ RCI2   ci2_s code_in2 50
 * ---------------------------------------------------------------- sequencer, PA code, model
 XSEQ   clk rst_n cal_start code_in0 code_in1 code_in2
 +      sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 preset ota_en code0 code1 code2 cal_done
++      sense0 sense1 sense2 sense3 sense4 sense5 sense6 sense7 precharge stale
 +      sequencer_cosim
 XCODE  code0 code1 code2 0 pa_phase pa_amp pa_code
 NLOOP  sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 preset ota_en pa_phase pa_amp
@@ -53,4 +54,6 @@ tran 0.2n 10u 0 0.5n
 write sequencer_check.raw v(clk) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)
 + v(preset) v(ota_en) v(code0) v(code1) v(code2) v(cal_done) v(residual)
 + v(held0) v(held1) v(held2) v(held3) v(held4) v(held5) v(held6) v(held7)
++ v(sense0) v(sense1) v(sense2) v(sense3) v(sense4) v(sense5) v(sense6) v(sense7)
++ v(precharge) v(stale)
 .endc
