@@ -17,28 +17,44 @@ PERIOD = 20e-9
 def schedule(requests=(5, 2), refresh=sequence.MIN_REFRESH_CYCLES, tail=40):
     """Per-cycle outputs of a correct calibration followed by some requests."""
     cycles = []
+    code = 0
 
-    def emit(entry, preset=False, enable=False, done=False, count=1):
+    def emit(entry, preset=False, enable=False, done=False, sensed=-1, count=1):
         for _ in range(count):
-            cycles.append((entry, preset, enable, done))
+            cycles.append((entry, preset, enable, done, sensed, code))
+
+    def change(entry, done=False):
+        nonlocal code
+        code = entry
+        emit(-1, sensed=entry, done=done, count=sequence.PRECHARGE_CYCLES)
+        emit(-1, done=done)
+        emit(entry, done=done, count=sequence.SETTLE_CYCLES)
 
     emit(-1, count=3)
     for entry in range(8):
+        code = entry
         emit(entry, preset=True, count=sequence.PRESET_CYCLES)
         emit(-1)
     for entry in range(7, -1, -1):
-        emit(entry, count=sequence.SETTLE_CYCLES)
+        change(entry)
         emit(entry, enable=True, count=sequence.LOCK_CYCLES)
         emit(-1, done=entry == 0)
     for index, entry in enumerate(requests):
-        emit(entry, done=True, count=sequence.SETTLE_CYCLES)
+        change(entry, done=True)
         emit(entry, enable=True, done=True, count=refresh if index < len(requests) - 1 else tail)
         if index < len(requests) - 1:
             emit(-1, done=True)
-    entry, preset, enable, done = (np.array(column) for column in zip(*cycles))
-    select = np.array([entry == k for k in range(8)])
-    code = np.where(entry >= 0, entry, 0)
-    return {"sel": select, "preset": preset, "ota_en": enable, "cal_done": done, "code": code}
+    entry, preset, enable, done, sensed, code = (np.array(column) for column in zip(*cycles))
+    return {"sel": np.array([entry == k for k in range(8)]), "sense": np.array([sensed == k for k in range(8)]),
+            "preset": preset, "ota_en": enable, "cal_done": done, "precharge": sensed >= 0,
+            "stale": np.zeros(len(entry), dtype=bool), "code": code}
+
+
+def breaks(state):
+    """Break cycles in operation: every output low, straight after a select."""
+    quiet = (state["sel"].sum(axis=0) == 0) & ~state["precharge"]
+    after = np.concatenate(([False], state["sel"].any(axis=0)[:-1]))
+    return np.nonzero(quiet & after & state["cal_done"])[0]
 
 
 def test_correct_schedule_passes():
@@ -47,8 +63,7 @@ def test_correct_schedule_passes():
 
 def test_enable_through_a_break_is_caught():
     state = schedule()
-    breaks = np.nonzero((state["sel"].sum(axis=0) == 0) & state["cal_done"])[0]
-    state["ota_en"][breaks[0]] = True
+    state["ota_en"][breaks(state)[0]] = True
     failures = sequence.check(state, [5, 2])
     assert len(failures) == 1 and "no entry selected" in failures[0]
 
@@ -64,9 +79,9 @@ def test_enable_before_settling_is_caught():
 
 def test_missing_break_is_caught():
     state = schedule()
-    breaks = np.nonzero((state["sel"].sum(axis=0) == 0) & state["cal_done"])[0]
-    state["sel"][5, breaks[0]] = True
-    state["code"][breaks[0]] = 5
+    cycle = breaks(state)[0]
+    state["sel"][5, cycle] = True
+    state["code"][cycle] = 5
     failures = sequence.check(state, [5, 2])
     assert any("no break" in failure for failure in failures)
 
@@ -107,6 +122,167 @@ def test_unequal_traces_raise():
     state["ota_en"] = state["ota_en"][:-1]
     with pytest.raises(ValueError):
         sequence.check(state)
+
+
+# ---------------------------------------------------------------- precharge
+def first_change(state):
+    """Break, first precharge and select cycles of the first code change in operation."""
+    cycle = breaks(state)[0]
+    return cycle, cycle + 1, cycle + 2 + sequence.PRECHARGE_CYCLES
+
+
+def test_change_cycles_known_answer():
+    state = schedule()
+    done_at = int(np.argmax(state["cal_done"]))
+    assert list(first_change(state)) == [done_at, done_at + 1, done_at + 4]
+    assert state["code"][done_at] == 0 and state["code"][done_at + 1] == 5
+    assert state["sense"][5, done_at + 1:done_at + 3].all()
+
+
+def test_select_in_the_release_cycle_is_caught():
+    state = schedule()
+    _, _, select = first_change(state)
+    state["sel"][5, select - 1] = True
+    failures = sequence.check(state, [5, 2])
+    assert failures == ["cycle %d: SEL5 follows SEL0 after 3 cycles, not 4" % (select - 1),
+                        "cycle %d: PRECHARGE high outside a code change" % (select - 2)]
+
+
+def test_select_before_the_precharge_is_caught():
+    state = schedule()
+    _, first, select = first_change(state)
+    state["sel"][5, first - 1:select] = False
+    state["sel"][5, first - 1] = True
+    state["sel"][5, first:select] = False
+    state["precharge"][first - 1:select - 1] = False
+    state["sense"][5, first - 1:select - 1] = False
+    state["precharge"][first + 1:select] = True
+    state["sense"][5, first + 1:select] = True
+    failures = sequence.check(state, [5, 2])
+    assert any("PRECHARGE high outside a code change" in failure for failure in failures)
+    assert any("no break" in failure for failure in failures)
+
+
+def test_code_moved_at_the_select_is_caught():
+    state = schedule()
+    _, first, select = first_change(state)
+    state["code"][first:select] = 0
+    failures = sequence.check(state, [5, 2])
+    assert "cycle %d: CODE not moved to 5 on the first precharge cycle" % first in failures
+    assert "cycle %d: SENSE and PRECHARGE disagree" % first not in failures
+
+
+def test_code_moved_in_the_break_is_caught():
+    state = schedule()
+    cycle, first, _ = first_change(state)
+    state["code"][cycle] = 5
+    failures = sequence.check(state, [5, 2])
+    assert failures == ["cycle %d: CODE not moved to 5 on the first precharge cycle" % first]
+
+
+def test_sense_of_another_entry_is_caught():
+    state = schedule()
+    _, first, select = first_change(state)
+    state["sense"][[5, 6], first:select - 1] = state["sense"][[6, 5], first:select - 1]
+    failures = sequence.check(state, [5, 2])
+    assert failures == ["cycle %d: SEL5 not sensed before its select" % select]
+
+
+def test_sense_with_a_select_is_caught():
+    state = schedule()
+    lock = int(np.argmax(state["ota_en"]))
+    state["sense"][7, lock] = True
+    failures = sequence.check(state, [5, 2])
+    assert "cycle %d: SENSE and PRECHARGE disagree" % lock in failures
+    assert "cycle %d: a select or OTA_EN high with the buffer on" % lock in failures
+
+
+def test_precharge_in_the_preset_phase_is_caught():
+    state = schedule()
+    cycle = int(np.argmax(state["preset"])) + sequence.PRESET_CYCLES
+    state["precharge"][cycle] = True
+    state["sense"][1, cycle] = True
+    failures = sequence.check(state, [5, 2])
+    assert failures == ["cycle %d: PRECHARGE high outside a code change" % cycle]
+
+
+def test_unfinished_change_at_the_end_is_not_judged():
+    state = schedule()
+    for name in ("sel", "sense"):
+        state[name][:, -3:] = False
+    state["ota_en"][-3:] = False
+    state["precharge"][-2:] = True
+    state["sense"][4, -2:] = True
+    state["code"][-2:] = 4
+    assert sequence.check(state, [5, 2]) == []
+
+
+def test_missing_or_garbled_sense_fails():
+    time = np.linspace(0, 1e-6, 101)
+    traces = {name: np.zeros(101) for name in ["sel%d" % k for k in range(8)]
+              + ["preset", "ota_en", "cal_done", "precharge", "stale", "code0", "code1", "code2"]}
+    with pytest.raises(KeyError):
+        sequence.cycles_of(time, traces, 5e-9, PERIOD, SUPPLY)
+    state = schedule()
+    state["sense"] = state["sense"][:, :-1]
+    with pytest.raises(ValueError):
+        sequence.check(state, [5, 2])
+
+
+# ---------------------------------------------------------------- STALE
+# Entry 7 is last refreshed in cycle 59 and CAL_DONE rises in cycle 242 of
+# the schedule, so entry 7 is 182 cycles old then.
+def test_stale_known_answers():
+    state = schedule(tail=120)
+    assert int(np.argmax(state["cal_done"])) == 242
+    assert int(np.argmax(sequence.expected_stale(state, 200))) == 262
+    assert int(np.argmax(sequence.expected_stale(state, 100))) == 243
+    assert not sequence.expected_stale(state, sequence.MAX_AGE_CYCLES).any()
+
+
+# With a limit of 185 cycles only entry 7 passes it. It is 186 cycles old in
+# cycle 246, and its refresh in the sweep starts in cycle 248.
+def test_stale_clears_once_every_entry_is_refreshed():
+    state = schedule(requests=(7, 6, 5, 4, 3, 2, 1, 0), tail=10)
+    stale = sequence.expected_stale(state, 185)
+    assert list(np.nonzero(stale)[0]) == [247, 248, 249]
+    assert not sequence.expected_stale(state, 188).any()
+
+
+def test_stale_matching_the_ages_passes():
+    state = schedule(tail=120)
+    state["stale"] = sequence.expected_stale(state, 200)
+    assert sequence.check(state, [5, 2], {"MAX_AGE_CYCLES": 200}) == []
+    failures = sequence.check(state, [5, 2])
+    assert failures == ["STALE differs from the entry ages on %d cycles, first 262" % state["stale"].sum()]
+
+
+@pytest.mark.parametrize("late, first", [(True, 262), (False, 261)])
+def test_stale_a_cycle_off_is_caught(late, first):
+    state = schedule(tail=120)
+    stale = sequence.expected_stale(state, 200)
+    state["stale"] = np.concatenate(([False], stale[:-1]) if late else (stale[1:], stale[-1:]))
+    failures = sequence.check(state, [5, 2], {"MAX_AGE_CYCLES": 200})
+    assert failures == ["STALE differs from the entry ages on 1 cycles, first %d" % first]
+
+
+def test_stale_in_calibration_is_caught():
+    state = schedule()
+    state["stale"][100] = True
+    failures = sequence.check(state, [5, 2])
+    assert failures[0] == "cycle 100: STALE high before CAL_DONE"
+
+
+def test_stale_garbled_raises():
+    state = schedule()
+    state["stale"] = state["stale"][:-1]
+    with pytest.raises(ValueError):
+        sequence.check(state, [5, 2])
+
+
+def test_transitions_known_answer():
+    assert sequence.transitions([0, 1, 1, 0, 1]) == (2, 1)
+    assert sequence.transitions([1, 1, 0]) == (0, 1)
 
 
 # ---------------------------------------------------------------- sampling

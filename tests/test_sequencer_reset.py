@@ -54,6 +54,21 @@ def test_summary_missing_raises():
         sequencer_reset.failed_checks(LOG.replace("16 passed, 2 failed\n", ""))
 
 
+# ---------------------------------------------------------------- new outputs counted
+def test_sense_precharge_and_stale_are_counted(tmp_path, monkeypatch):
+    with open(sequencer_reset.SOURCES[0]) as handle:
+        rtl = handle.read()
+    for old, new in (("SENSE      <= 8'd0;", "SENSE      <= 8'bx;"),
+                     ("PRECHARGE  <= 1'b0;", "PRECHARGE  <= 1'bx;"),
+                     ("STALE <= 1'b0;", "STALE <= 1'bx;")):
+        assert old in rtl
+        rtl = rtl.replace(old, new, 1)
+    unreset = tmp_path / "sequencer.sv"
+    unreset.write_text(rtl)
+    monkeypatch.setattr(sequencer_reset, "SOURCES", [str(unreset), sequencer_reset.SOURCES[1]])
+    assert sequencer_reset.reset_unknowns(sequencer_reset.simulate(str(tmp_path))) == 10
+
+
 # ---------------------------------------------------------------- whole bench
 def bench(folder, **changes):
     environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
