@@ -11,10 +11,10 @@ from measure import bias, precharge, raw  # noqa: E402
 
 # input step edges of precharge.sp: up, down, end of record
 STEP_EDGES = (100e-9, 300e-9, 500e-9)
-# precharge runs: precharge rises, release, select closes, end of record
+# precharge runs: precharge rises, release, just before the select, settled
 PRECHARGE_START = 120.5e-9
 RELEASE = 160.5e-9
-SELECT = 180.5e-9
+SELECT = 179.5e-9
 SELECT_SETTLED = 290e-9
 # one degree at the shifter's centre gain
 BAND_V = 2.5e-3

@@ -36,9 +36,9 @@ XSS7  ENTRY7 GS7 SENSE VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.12 AS=
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-XMB   PBIAS IBN   VSS VSS sky130_fd_pr__nfet_01v8  W=10 L=4   AD=2.9  AS=2.9  PD=20.58 PS=20.58 $ copies the OTA's 10 uA diode
-XMPD  PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8  W=10 L=2   AD=2.9  AS=2.9  PD=20.58 PS=20.58 $ 10 uA diode
-XMT   TAIL  PBIAS VDD VDD sky130_fd_pr__pfet_01v8  W=10 L=2   AD=2.9  AS=2.9  PD=20.58 PS=20.58 $ 10 uA tail, slews the bus at 45 mV/ns
+XMB   PBIAS IBN   VSS VSS sky130_fd_pr__nfet_01v8  W=20 L=4   AD=5.8  AS=5.8  PD=40.58 PS=40.58 $ twice the OTA's 10 uA diode
+XMPD  PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8  W=20 L=2   AD=5.8  AS=5.8  PD=40.58 PS=40.58 $ 20 uA diode
+XMT   TAIL  PBIAS VDD VDD sky130_fd_pr__pfet_01v8  W=20 L=2   AD=5.8  AS=5.8  PD=40.58 PS=40.58 $ 20 uA tail, a full-window precharge in 12 ns
 
 * ----------------------------------------------------------------------------
 * Follower
@@ -47,10 +47,10 @@ XMT   TAIL  PBIAS VDD VDD sky130_fd_pr__pfet_01v8  W=10 L=2   AD=2.9  AS=2.9  PD
 * starts from the last level and not from a rail. The pair sits in its own
 * well on the tail: its gate-to-body charge in weak inversion would
 * otherwise be taken from each newly sensed entry.
-XMI1  MIRROR SENSE  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58 $ lvt senses 0.30 V at slow, 5.4 mV pair sigma
-XMI2  OUT    OUT    TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58 $ lvt senses 0.30 V at slow, 5.4 mV pair sigma
-XMN1  MIRROR MIRROR VSS  VSS sky130_fd_pr__nfet_01v8     W=2 L=1 AD=0.58 AS=0.58 PD=4.58  PS=4.58  $ small gates keep the mirror pole above the follower's unity gain
-XMN2  OUT    MIRROR VSS  VSS sky130_fd_pr__nfet_01v8     W=2 L=1 AD=0.58 AS=0.58 PD=4.58  PS=4.58  $ small gates keep the mirror pole above the follower's unity gain
+XMI1  MIRROR SENSE  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58 $ lvt senses 0.30 V at slow, 3.9 mV pair sigma, L for gain
+XMI2  OUT    OUT    TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58 $ lvt senses 0.30 V at slow, 3.9 mV pair sigma, L for gain
+XMN1  MIRROR MIRROR VSS  VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 AD=1.16 AS=1.16 PD=8.58  PS=8.58  $ lvt keeps the input in saturation at 0.30 V
+XMN2  OUT    MIRROR VSS  VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 AD=1.16 AS=1.16 PD=8.58  PS=8.58  $ lvt keeps the input in saturation at 0.30 V
 
 * ----------------------------------------------------------------------------
 * Drive switch

@@ -16,13 +16,11 @@ RRST   rst_s rst_n 50
 RCAL   cal_s cal_start 50
 
 * ---------------------------------------------------------------- operating codes, as the loop bench
-VCI0   ci0_s 0 pwl(0u {vdd} 5.0u {vdd} 5.0005u 0 5.38u 0 5.3805u {vdd} 5.76u {vdd}
-+      5.7605u 0)
-VCI1   ci1_s 0 pwl(0u {vdd} 5.0u {vdd} 5.0005u 0 5.76u 0 5.7605u {vdd})
-VCI2   ci2_s 0 pwl(0u 0 4.36u 0 4.3605u {vdd} 4.42u {vdd} 4.4205u 0 4.48u 0
-+      4.4805u {vdd} 4.54u {vdd} 4.5405u 0 4.6u 0 4.6005u {vdd}
-+      4.66u {vdd} 4.6605u 0 4.72u 0 4.7205u {vdd} 4.78u {vdd} 4.7805u 0
-+      4.84u 0 4.8405u {vdd} 4.9u {vdd} 4.9005u 0 4.96u 0 4.9605u {vdd})
+VCI0   ci0_s 0 pwl(0u {vdd} 5.40u {vdd} 5.4005u 0 5.82u 0 5.8205u {vdd} 6.24u {vdd}
++      6.2405u 0 7.08u 0 7.0805u {vdd})
+VCI1   ci1_s 0 pwl(0u {vdd} 5.40u {vdd} 5.4005u 0 6.24u 0 6.2405u {vdd} 6.66u {vdd}
++      6.6605u 0 7.08u 0 7.0805u {vdd})
+VCI2   ci2_s 0 pwl(0u 0 5.0u 0 5.0005u {vdd} 6.66u {vdd} 6.6605u 0 7.08u 0 7.0805u {vdd})
 RCI0   ci0_s code_in0 50
 RCI1   ci1_s code_in1 50
 RCI2   ci2_s code_in2 50
@@ -38,7 +36,7 @@ NLOOP  sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 preset ota_en pa_phase pa_amp
 
 .control
 pre_osdi wanlock.osdi
-tran 0.2n 6.2u 0 0.5n
+tran 0.2n 7.7u 0 0.5n
 write model_loop.raw v(residual) v(fb_amp) v(ctrl) v(bus) v(sel0) v(sel1) v(sel2) v(sel3)
 + v(sel4) v(sel5) v(sel6) v(sel7) v(preset) v(ota_en) v(cal_done)
 .endc
