@@ -9,7 +9,7 @@ CONFIGS := signoff/wanlock.toml signoff/ota.toml signoff/storage_array.toml
 SIM     := build/sim
 GDS     := build/gds
 
-.PHONY: all sim model long flow plots test unit logic layout pictures signoff crossed pending clean
+.PHONY: all sim model long flow plots test unit logic layout pictures signoff crossed pending clean history-sources history-seeds
 
 all: $(SIM)/sequencer.vvp layout
 
@@ -55,6 +55,21 @@ long: all
 	cp $(MODEL_RUN)/fast/model_card.spice $(LONG)/cards/fast.spice
 	$(PYTHON) scripts/long_records.py random $(LONG)/cards/tt.spice $(LONG)/random_tt --vdd 1.80
 	$(PYTHON) scripts/long_records.py hold $(LONG)/cards/fast.spice $(LONG)/hold_fast --vdd 1.98
+
+# ---------------------------------------------------------------- history bench
+# The logic sources follow the sequencer's cycle counts, so they are written
+# again whenever the RTL changes and committed with the bench.
+history-sources: benches/history_sources.spice
+
+benches/history_sources.spice: rtl/sequencer.sv scripts/history_sources.py
+	$(PYTHON) scripts/history_sources.py $@
+
+# 40 mismatch seeds at the slow corner, outside CI (about 330 CPU minutes)
+SEEDS := build/history_seeds
+
+history-seeds: all
+	$(SIGNOFF) sim $(CONFIG) history --corner slow --samples 40 --out $(SEEDS)
+	$(PYTHON) scripts/history_seeds.py $(SEEDS)/spec/values.csv
 
 # ---------------------------------------------------------------- stock OpenROAD flow of the sequencer
 flow:

@@ -2,7 +2,7 @@
 * pa_model.spice  Bench model of the polar PA and its feedback path
 * ----------------------------------------------------------------------------
 * Behavioural on purpose: this is the bench's PA, not part of the IP.
-.subckt pa_model IN_P IN_N B0 B1 B2 STEP FB
+.subckt pa_model IN_P IN_N B0 B1 B2 STEP FB wide=0
 
 * ---------------------------------------------------------------- input load
 CINP  IN_P 0  200f
@@ -20,7 +20,7 @@ LTANK tank lsns  1n
 VLSNS lsns 0     0
 
 * ---------------------------------------------------------------- code decode
-XCODE  B0 B1 B2 STEP phi amp pa_code
+XCODE  B0 B1 B2 STEP phi amp pa_code wide={wide}
 
 * ---------------------------------------------------------------- rotation
 * tank voltage V cos(wt) and w L i_L = V sin(wt) combine to amp cos(wt + phi)
@@ -35,11 +35,13 @@ COUT  pao  FB   100p
 * Code decode: phase (deg) and amplitude (V) of each code
 * ----------------------------------------------------------------------------
 * Shared with the loop model, so the model and the transistors solve the
-* same case.
-.subckt pa_code B0 B1 B2 STEP PHASE AMP
+* same case. With wide=1 the codes span 40 deg about the same centre, the
+* widest PA that the IP supports.
+.subckt pa_code B0 B1 B2 STEP PHASE AMP wide=0
 BCODE code 0 V = 0.5 * (1 + tanh((V(B0) - {vdd/2}) / 50m))
 +              + 1.0 * (1 + tanh((V(B1) - {vdd/2}) / 50m))
 +              + 2.0 * (1 + tanh((V(B2) - {vdd/2}) / 50m))
-BPHI  PHASE 0 V = pwl(V(code), 0,-20, 1,-15, 2,-11, 3,-8, 4,-5, 5,-3, 6,-1, 7,0) + 30 * V(STEP)
+BPHI  PHASE 0 V = (1 - {wide}) * pwl(V(code), 0,-20, 1,-15, 2,-11, 3,-8, 4,-5, 5,-3, 6,-1, 7,0)
++              + {wide} * pwl(V(code), 0,-30, 1,-21, 2,-13, 3,-6, 4,0, 5,4, 6,7, 7,10) + 30 * V(STEP)
 BAMP  AMP  0 V = 60m * (V(code) + 1)
 .ends

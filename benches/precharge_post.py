@@ -54,7 +54,7 @@ def transfers(folder):
         time = raw.trace(plot, "time")
         ctrl, bus, entry = raw.trace(plot, "ctrl"), raw.trace(plot, "bus"), raw.trace(plot, "entry7")
         duration = precharge.settle_time(time, ctrl, PRECHARGE_START, RELEASE, BAND_V)
-        error, change = precharge.select_step(time, entry, bus, RELEASE, SELECT, SELECT_SETTLED)
+        error, change = precharge.select_step(time, entry, bus, SELECT, SELECT_SETTLED)
         print("settle_%s_ns = %.4g" % (direction, duration * 1e9))
         print("offset_%s_mv = %.4g" % (direction, error * 1e3))
         print("entry_step_%s_mv = %.4g" % (direction, change * 1e3))

@@ -12,7 +12,9 @@ Wanlock phase-step bench
 * sources with the sequencer's clock-edge timing and output edges, and
 * reach the switches through the core's own kit buffers. Entry 7 is preset
 * for three cycles, every select is low for one, then code 7 is held with
-* OTA_EN high after two settle cycles. The PA phase steps at 0.7 us.
+* OTA_EN high after two settle cycles. The PA phase steps at 0.7 us. The
+* bus already holds entry 7's level after the preset, so the precharge
+* lines stay low.
 .param edge = 150p
 VPRE   pre_s  0 pwl(0 0 45n 0 {45n+edge} {vdd} 105n {vdd} {105n+edge} 0)
 VSEL7  sel7_s 0 pwl(0 0 45n 0 {45n+edge} {vdd} 105n {vdd} {105n+edge} 0
@@ -26,7 +28,7 @@ RSTEP  step_s step 50
 
 * ---------------------------------------------------------------- core and PA
 XW     vdd 0 loi_p loi_n loq_p loq_n ref_p ref_n fb out_p out_n
-+      0 0 0 0 0 0 0 sel7 preset ota_en wanlock
++      0 0 0 0 0 0 0 sel7 preset ota_en 0 0 0 0 0 0 0 0 0 wanlock
 XPA    out_p out_n vdd vdd vdd step fb pa_model
 
 .save v(fb) v(ref_p) v(sel7) v(ota_en) v(xw.xbias.ns) v(xw.ctrl)

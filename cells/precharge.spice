@@ -17,6 +17,7 @@ XBS5  SENSE5    VSS VSS VDD VDD GS5   sky130_fd_sc_hd__buf_1 $ as the select dri
 XBS6  SENSE6    VSS VSS VDD VDD GS6   sky130_fd_sc_hd__buf_1 $ as the select drivers
 XBS7  SENSE7    VSS VSS VDD VDD GS7   sky130_fd_sc_hd__buf_1 $ as the select drivers
 XBD   PRECHARGE VSS VSS VDD VDD DRIVE sky130_fd_sc_hd__buf_1 $ as the select drivers
+XID   DRIVE     VSS VSS VDD VDD HOLD  sky130_fd_sc_hd__inv_1 $ one dummy gate, lags the drive switch
 
 * ----------------------------------------------------------------------------
 * Sense switches
@@ -47,14 +48,17 @@ XMT   TAIL  PBIAS VDD VDD sky130_fd_pr__pfet_01v8  W=20 L=2   AD=5.8  AS=5.8  PD
 * starts from the last level and not from a rail. The pair sits in its own
 * well on the tail: its gate-to-body charge in weak inversion would
 * otherwise be taken from each newly sensed entry.
-XMI1  MIRROR SENSE  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58 $ lvt senses 0.30 V at slow, 3.9 mV pair sigma, L for gain
-XMI2  OUT    OUT    TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58 $ lvt senses 0.30 V at slow, 3.9 mV pair sigma, L for gain
-XMN1  MIRROR MIRROR VSS  VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 AD=1.16 AS=1.16 PD=8.58  PS=8.58  $ lvt keeps the input in saturation at 0.30 V
-XMN2  OUT    MIRROR VSS  VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 AD=1.16 AS=1.16 PD=8.58  PS=8.58  $ lvt keeps the input in saturation at 0.30 V
+XMI1  MIRROR SENSE  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=16 L=4 AD=4.64 AS=4.64 PD=32.58 PS=32.58 $ lvt senses 0.30 V at slow, 1.9 mV pair sigma
+XMI2  OUT    OUT    TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=16 L=4 AD=4.64 AS=4.64 PD=32.58 PS=32.58 $ lvt senses 0.30 V at slow, 1.9 mV pair sigma
+XMN1  MIRROR MIRROR VSS  VSS sky130_fd_pr__nfet_01v8_lvt W=8  L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58 $ diode near VREF, so both sides match at the window centre
+XMN2  OUT    MIRROR VSS  VSS sky130_fd_pr__nfet_01v8_lvt W=8  L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58 $ diode near VREF, so both sides match at the window centre
 
 * ----------------------------------------------------------------------------
 * Drive switch
 * ----------------------------------------------------------------------------
-XSD   OUT DRIVE BUS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58 $ 2 kOhm at 0.75 V slow, 0.6 fC left on the bus
+* The dummy takes back the half of the switch's channel charge that the
+* release leaves on the floating bus.
+XSD   OUT DRIVE BUS VSS sky130_fd_pr__nfet_01v8_lvt W=1   L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58 $ 2 kOhm at 0.75 V slow
+XDD   BUS HOLD  BUS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 AD=0.15 AS=0.15 PD=1.58 PS=1.58 $ half the switch
 
 .ends precharge

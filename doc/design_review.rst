@@ -204,3 +204,77 @@ The table below lists every finding.
        the step overshoot at the slow corner from 12% to 17%.
      - The crossed-corner table and its pending row.
 
+   * - H1
+     - Code 7 revisited straight after code 0 (20 deg apart on the bench PA)
+       holds +1.69 deg at slow and +1.91 deg at fast before OTA_EN rises,
+       against 0.73 deg after code 3, because the bus side and CTRL share
+       8% to 9% of the difference into the entry.
+     - serious
+     - The bus is precharged to the new entry by a follower in the break,
+       the loop bench revisits code 7 straight after code 0, and a history
+       bench on a PA with 40 deg between codes 0 and 7 revisits codes 3 and
+       7 straight after code 0.
+     - Rows function, residual_full and residual_low on the new revisit,
+       and history_max at every corner.
+   * - H2
+     - Four mismatch seeds of the whole loop at slow give a worst held
+       window of 1.76 deg on average with a sigma near 0.5 deg, so the mean
+       plus three sigma is about 3.3 deg.
+     - serious
+     - The precharge removes code 0's share of its null from the next code.
+     - Row history_mismatch (two seeds at slow in CI) and the 40-seed record
+       of the history bench in the datasheet.
+   * - H3
+     - The model reused falling-edge charges with the opposite sign on rising
+       edges, and its single held point hid the difference.
+     - serious
+     - Select, preset and enable charges fitted from rising and falling
+       edges apart, off conductance held at zero or above, and a second held
+       point of the opposite sign in the agreement record.
+     - Row model_agreement at every corner.
+   * - H4
+     - Nothing bounded the time between visits of an entry, which drifts
+       3.1 deg to 4.4 deg in 1 ms at the fast corner.
+     - moderate
+     - The datasheet states the longest revisit interval at 85 C, and the
+       sequencer raises STALE past MAX_AGE_CYCLES.
+     - STALE checks in the Icarus testbench and in the sequencer bench
+       around the model (row sequencer_bench).
+   * - R16
+     - A bus precharged while CODE still holds the old code puts the whole
+       code difference, up to 40 deg, on the phase for the precharge.
+     - serious
+     - CODE moves on the first precharge cycle.
+     - The order checks of the Icarus testbench and the sequencer bench, and
+       row history_settle.
+   * - R17
+     - The first held-window budget equalled its row and left no droop line.
+     - serious
+     - Budget per corner with the fitted null and a droop line of 0.15 deg
+       at fast, history_max at 1.5 deg.
+     - Row history_max at every corner and the revisit interval in the
+       datasheet.
+   * - R18
+     - A sense line along the row keeps the last sensed entry and shares
+       about 21 fF of it into the next.
+     - serious
+     - The sense switches sit at the follower's input, whose pair has its
+       own well on the tail, so the sense node holds only drains and gate
+       overlap.
+     - Row history_max on the wide PA. The sense node's extracted value
+       waits for the follower's layout and is listed as pending.
+   * - R19
+     - A history bench that calibrates all codes at three corners with
+       three seeds and new leaf configurations would take CI past its limit
+       on a 2-core machine.
+     - serious
+     - The history bench locks and revisits only codes 0, 3 and 7, two
+       seeds run in CI and 40 in a make target, and the model fault reruns
+       only the short model bench.
+     - CPU time of CI against the run before this work, in the README.
+   * - R20
+     - A core configuration fails LVS on the ideal route estimates.
+     - serious
+     - The route estimates leave the core for a wrapper on the bench side
+       when the core is assembled.
+     - Not built yet. The core assembly is listed as pending.

@@ -6,6 +6,8 @@ import numpy as np
 from measure import loop
 
 MERGE_S = 2e-9
+# a code change reaches its select within the break, precharge and release
+LEAD_S = 100e-9
 
 
 def code_edges(time, bits, supply, merge=MERGE_S):
@@ -33,29 +35,30 @@ def code_edges(time, bits, supply, merge=MERGE_S):
     return edges
 
 
-def settle_times(edges, visits, track_of, held_of, band=loop.BAND_DEG):
-    """Time from each visit's CODE edge until the phase stays within band of its held value.
+def settle_times(edges, visits, track_of, held_of, band=loop.BAND_DEG, lead=LEAD_S):
+    """Time from each code change until the phase stays within band of its held value.
 
-    For every visit with an enable rise, the edge is the last CODE edge
-    before the visit starts, and the held value is what held_of(rise)
-    reads before OTA_EN rises. track_of(start, end) returns a per-cycle
-    phase track. A track still outside the band at the rise reads as the
-    whole time from the edge to the rise. Returns (visit code, edge,
-    seconds) for each visit.
+    A visit is judged when a CODE edge lies less than `lead` before its
+    start, and the last such edge is its own. A visit that keeps the code
+    of the step before it (the first lock after the preset of the same
+    code) has no edge of its own and is left out. The held value is what
+    held_of(rise) reads before OTA_EN rises, and track_of(start, end)
+    returns a per-cycle phase track. A track still outside the band at the
+    rise reads as the whole time from the edge to the rise. Returns (visit
+    code, edge, seconds) for each judged visit.
     """
     results = []
     for visit in visits:
         rise = visit["enable_rise"]
         if rise is None:
             continue
-        before = [time for time, code in edges if time < visit["start"]]
-        if not before:
-            raise ValueError("the visit of code %d at %.4g s has no CODE edge before it"
-                             % (visit["code"], visit["start"]))
-        edge = before[-1]
+        own = [time for time, code in edges if visit["start"] - lead < time < visit["start"]]
+        if not own:
+            continue
+        edge = own[-1]
         ends, residuals = track_of(edge, rise)
         _, duration = loop.excursion(ends, residuals, edge, residuals[0], held_of(rise), band)
         results.append((visit["code"], edge, rise - edge if duration is None else duration))
     if not results:
-        raise ValueError("no visit with an enable rise")
+        raise ValueError("no visit follows a code change")
     return results

@@ -28,13 +28,14 @@ def settle_time(time, values, start, end, band):
     return float(min(time[last + 1], end) - start)
 
 
-def select_step(time, entry, bus, release, select, after):
+def select_step(time, entry, bus, select, after):
     """Precharge error and entry step of one select.
 
-    The error is the bus less the entry at release (mostly the follower's
-    offset). The step is the entry's change from just before the select
-    to `after`, the part of the bus's charge that the select shares into it.
+    The error is the bus less the entry just before the select, the
+    follower's offset with the release's own charge. The step is the
+    entry's change from then to `after`, the part of that error the select
+    shares into it.
     """
-    error = hold.value_at(time, bus, release) - hold.value_at(time, entry, release)
+    error = hold.value_at(time, bus, select) - hold.value_at(time, entry, select)
     step = hold.value_at(time, entry, after) - hold.value_at(time, entry, select)
     return error, step

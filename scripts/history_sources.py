@@ -84,8 +84,7 @@ def deck(cycles):
              "* history_sources.spice  Logic of the history bench",
              "* " + "-" * 76,
              "* Written by scripts/history_sources.py from the sequencer's cycle counts.",
-             "* Do not edit by hand. The record ends at %.2f ns." % end,
-             ".param history_end = %.4gn" % end]
+             "* Do not edit by hand. The last visit ends at %.2f ns." % end]
     for name in NAMES:
         pairs = " ".join("%.3fn %s" % (time, "{vdd}" if level else "0") for time, level in waveform(cycles, name))
         words = pairs.split(" ")

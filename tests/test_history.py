@@ -102,6 +102,13 @@ def test_settle_outside_band_reads_whole_time():
     assert results[0][2] == pytest.approx(100e-9)
 
 
+def test_settle_skips_a_visit_without_its_own_edge():
+    # the edge 140 ns before the second visit belongs to an earlier step
+    visits = [visit(7, 160e-9, 200e-9), visit(7, 640e-9, 680e-9)]
+    results = history.settle_times([(100e-9, 7), (500e-9, 7)], visits, decaying(40.0, 3.5e-9), lambda rise: 0.4)
+    assert [edge for _, edge, _ in results] == pytest.approx([100e-9])
+
+
 def test_settle_missing_edge_fails():
     with pytest.raises(ValueError):
         history.settle_times([(300e-9, 7)], [visit(7, 160e-9, 200e-9)], decaying(40.0, 3.5e-9), lambda rise: 0.4)
@@ -127,13 +134,19 @@ def test_precharge_settle_garbled():
         precharge.settle_time(time, np.zeros(101), 20e-9, 200e-9, 2.5e-3)
 
 
+def test_select_step_outside_record_fails():
+    time = np.linspace(0.0, 300e-9, 3001)
+    with pytest.raises(ValueError):
+        precharge.select_step(time, np.zeros_like(time), np.zeros_like(time), 179e-9, 400e-9)
+
+
 def test_select_step_signs():
     time = np.linspace(0.0, 300e-9, 3001)
     entry = np.where(time < 180e-9, 0.7468, 0.7464)
     bus = np.full_like(time, 0.7461)
-    error, step = precharge.select_step(time, entry, bus, 160e-9, 179e-9, 290e-9)
+    error, step = precharge.select_step(time, entry, bus, 179e-9, 290e-9)
     assert error == pytest.approx(-0.7e-3, abs=1e-6)
     assert step == pytest.approx(-0.4e-3, abs=1e-6)
-    error, step = precharge.select_step(time, bus, entry, 160e-9, 179e-9, 290e-9)
+    error, step = precharge.select_step(time, bus, entry, 179e-9, 290e-9)
     assert error == pytest.approx(0.7e-3, abs=1e-6)
     assert step == pytest.approx(0.0, abs=1e-9)

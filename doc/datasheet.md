@@ -4,7 +4,7 @@ AM-PM self-calibration loop for a digital polar switched-capacitor PA, SKY130, 0
 
 ## 1. Description
 
-Wanlock holds the residual AM-PM of a digital polar switched-capacitor PA below 3 degrees at every amplitude code, with no trim. A passive switching-quad detector compares the attenuated PA output (FB) with the reference LO. A current-limited folded-cascode OTA charges the one entry of an eight-entry MIM storage array that the 3-bit amplitude code selects, and the selected entry sets the CTRL voltage of a Gilbert-cell vector-sum phase shifter. A CML buffer drives the PA. Each code keeps its own correction, so a code change only shares the bus with the next entry and the loop relocks within a few hundred nanoseconds. A SystemVerilog sequencer presets the array and locks the codes one by one at start-up, then follows the amplitude code with a minimum refresh.
+Wanlock holds the residual AM-PM of a digital polar switched-capacitor PA below 3 degrees at every amplitude code, with no trim. A passive switching-quad detector compares the attenuated PA output (FB) with the reference LO. A current-limited folded-cascode OTA charges the one entry of an eight-entry MIM storage array that the 3-bit amplitude code selects, and the selected entry sets the CTRL voltage of a Gilbert-cell vector-sum phase shifter. A CML buffer drives the PA. Each code keeps its own correction. At a code change a follower first precharges the bus to the next entry's voltage while every select is open, so the entry takes over a bus that already holds its own correction and keeps it whatever code came before. A SystemVerilog sequencer presets the array and locks the codes one by one at start-up, then follows the amplitude code with a minimum refresh.
 
 The loop runs from a 1.62 V to 1.98 V supply over -40 C to 85 C. It is built from hand-written SPICE on the SKY130 kit. The OTA and the storage array are drawn and simulated from their extraction, and the other blocks are schematics with estimated wire loads.
 
@@ -28,11 +28,12 @@ Each block is one file, listed in the table below.
 | bias | cells/bias.spice | weak-inversion constant-gm core with start-up, 10 uA currents, VREF, VCM and VLOB, followers for VCM and the preset level VPRE |
 | phase_detector | cells/phase_detector.spice | four nfet_01v8 switches on REF_P and REF_N, 2.5 pF hold per side, FB biased at VCM through 20 kOhm |
 | ota | cells/ota.spice | pfet_01v8_lvt pair of 1000 um2 a side, folded cascode, output current limited to the tail, enable that parks the output branch |
-| storage_array | cells/storage_array.spice | eight 2 pF cap_mim_m3_1 entries behind 10/0.5 switches with dummies, preset switch, kit buffers |
+| storage_array | cells/storage_array.spice | eight 2 pF cap_mim_m3_1 entries behind 10/0.5 switches with dummies, preset switch, kit buffers, entries brought out as sense lines |
+| precharge | cells/precharge.spice | unity-gain follower with a pfet_01v8_lvt pair in its own well, 20 uA tail, eight sense switches at its input, drive switch with a dummy onto the bus |
 | phase_shifter | cells/phase_shifter.spice | control pair on CTRL and VREF, Q Gilbert cell steered through mirrors, fixed I cell, Q to I ratio 1.4 |
 | cml_buffer | cells/cml_buffer.spice | lvt pair, 1.5 mA tail, 400 Ohm poly loads |
 | wanlock | cells/wanlock.spice | analog core, 8 kOhm loop filter between the OTA and shifter node (CTRL) and the array, OTA_EN kit buffer, route estimates |
-| sequencer | rtl/sequencer.sv | preset, lock of codes 7 to 0, code following with a minimum refresh |
+| sequencer | rtl/sequencer.sv | preset, lock of codes 7 to 0, code following with a minimum refresh, bus precharge at every change, STALE |
 | model | model/wanlock.va | phase-domain Verilog-A model of the whole loop |
 
 ## 3. Pins
@@ -51,7 +52,9 @@ The pins of the IP are listed below.
 | CODE_IN[2:0] | input | amplitude code in operation, synchronous to CLK |
 | CODE[2:0] | output | amplitude code to the PA, aligned with the selected entry |
 | CAL_DONE | output | high once every entry has been locked |
+| STALE | output | high while any entry has gone more than MAX_AGE_CYCLES without a refresh, low after reset and during calibration |
 | SEL[7:0], PRESET, OTA_EN | internal | sequencer to analog core, through kit buffers |
+| SENSE[7:0], PRECHARGE | internal | sequencer to the precharge follower, through kit buffers |
 
 ## 4. Operating conditions
 
@@ -165,9 +168,11 @@ The curves below come from the same run. After a 30 deg step of the PA phase at 
 
 ### 6.1 Operation
 
-After reset every select, PRESET and OTA_EN are low. CAL_START starts the preset, in which each entry in turn is joined to VPRE for PRESET_CYCLES. The sequencer then selects each code from 7 down to 0, drives CODE with it, waits SETTLE_CYCLES with the OTA disabled and enables the OTA for LOCK_CYCLES. Every select is low for one cycle between two entries. After code 0 CAL_DONE rises, and the sequencer follows CODE_IN with the same break and settle at each change and keeps the selected entry refreshed.
+After reset every select, PRESET, SENSE, PRECHARGE, OTA_EN and STALE are low. CAL_START starts the preset, in which each entry in turn is joined to VPRE for PRESET_CYCLES. The sequencer then takes each code from 7 down to 0. Every change runs the same steps: one break cycle with every select and OTA_EN low, PRECHARGE_CYCLES in which CODE takes the new code and the follower drives the bus to the new entry through its sense switch, one release cycle, the new select, SETTLE_CYCLES with the OTA disabled, and LOCK_CYCLES with the OTA enabled. CODE moves on the first precharge cycle, so the PA's phase step and the bus move together. After code 0 CAL_DONE rises, and the sequencer follows CODE_IN with the same steps at each change and keeps the selected entry refreshed.
 
-A new CODE_IN is taken only after OTA_EN has been high for MIN_REFRESH_CYCLES, because each visit shares the bus with a 2 pF entry and faster changes would average the stored corrections. The code that ends a refresh is the one selected next, even if CODE_IN moves during the break. OTA_EN is low in every break and settle cycle.
+A new CODE_IN is taken only after OTA_EN has been high for MIN_REFRESH_CYCLES, so that every visit ends with its entry refreshed. The code that ends a refresh is the one selected next, even if CODE_IN moves during the break. OTA_EN is low in every break, precharge, release and settle cycle, and no select is high while the follower drives the bus.
+
+Each entry has an age counter, cleared while it is refreshed. Once calibration is done, STALE is high while any entry has gone more than MAX_AGE_CYCLES without a refresh, so the transceiver can schedule a visit of that code before its droop grows.
 
 ### 6.2 Parameters and timing
 
@@ -176,11 +181,13 @@ The cycle counts are parameters of rtl/sequencer.sv, with the defaults below, on
 | Parameter | Default | Time | Function |
 |---|---|---|---|
 | PRESET_CYCLES | 3 | 60 ns | preset of one entry |
+| PRECHARGE_CYCLES | 2 | 40 ns | bus driven to the new entry before its select |
 | SETTLE_CYCLES | 2 | 40 ns | OTA disabled after each select |
 | LOCK_CYCLES | 20 | 400 ns | lock dwell of each code in calibration |
 | MIN_REFRESH_CYCLES | 15 | 300 ns | least refresh before a new CODE_IN is taken |
+| MAX_AGE_CYCLES | 1700 | 34 us | longest time an entry may go without a refresh before STALE rises |
 
-Calibration takes 8 x (3 + 1) + 8 x (2 + 20 + 1) = 216 cycles (4.32 us) from CAL_START. A code change in operation takes 18 cycles (360 ns) from the end of one refresh to the end of the next at the shortest.
+Calibration takes 8 x (3 + 1) + 8 x (2 + 1 + 2 + 20 + 1) = 240 cycles (4.80 us) from CAL_START. A code change in operation takes 21 cycles (420 ns) from the end of one refresh to the end of the next at the shortest.
 
 ### 6.3 Logic sign-off
 
