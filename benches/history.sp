@@ -20,9 +20,11 @@ XPA    out_p out_n code0 code1 code2 0 fb pa_model wide=1
 .save v(fb) v(ref_p) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)
 +     v(preset) v(ota_en) v(cal_done) v(code0) v(code1) v(code2) v(xw.xbias.ns) v(xw.ctrl)
 
+* The record stops 114 ns into the last refresh, which holds the last
+* revisit window.
 .control
 option klu reltol=2e-3 chgtol=1e-13
-tran 30p 3.13u
+tran 30p 2.92u
 write history.raw
 .endc
 .end

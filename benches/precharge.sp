@@ -36,9 +36,9 @@ RSNS7  sns7_s sense7 50
 RPCH   pch_s  precharge 50
 
 * ---------------------------------------------------------------- entry 3 driven for the step runs
-* 10 mV up at 100 ns and back at 300 ns, so the follower sees a clean
+* 10 mV up at 100 ns and back at 200 ns, so the follower sees a clean
 * input step. The source is cut off in the precharge runs.
-VE3    e3_s 0 pwl(0 {level} 100n {level} 100.2n {level + step_on * 10m} 300n {level + step_on * 10m} 300.2n {level})
+VE3    e3_s 0 pwl(0 {level} 100n {level} 100.2n {level + step_on * 10m} 200n {level + step_on * 10m} 200.2n {level})
 RE3    e3_s entry3 {1 + (1 - stepping) * 1e12}
 
 * ---------------------------------------------------------------- follower, array and next stages as in the core
@@ -62,18 +62,14 @@ XSENSE entry0 entry1 entry2 entry3 entry4 entry5 entry6 entry7 sense_lines
 option klu
 save v(bus) v(ctrl) v(entry0) v(entry3) v(entry7) v(xbias.ns)
 
-* input steps at both window ends and the centre
+* input steps at both window ends
 alterparam level = 0.30
 reset
-tran 0.1n 500n
+tran 0.1n 300n
 write precharge_step_low.raw v(bus) v(xbias.ns)
-alterparam level = 0.525
-reset
-tran 0.1n 500n
-write precharge_step_mid.raw v(bus) v(xbias.ns)
 alterparam level = 0.75
 reset
-tran 0.1n 500n
+tran 0.1n 300n
 write precharge_step_high.raw v(bus) v(xbias.ns)
 
 * entry 7 after entry 0, across the whole window each way

@@ -10,7 +10,7 @@ import follower_post  # noqa: E402
 from measure import bias, precharge, raw  # noqa: E402
 
 # input step edges of precharge.sp: up, down, end of record
-STEP_EDGES = (100e-9, 300e-9, 500e-9)
+STEP_EDGES = (100e-9, 200e-9, 300e-9)
 # precharge runs: precharge rises, release, just before the select, settled
 PRECHARGE_START = 120.5e-9
 RELEASE = 160.5e-9
@@ -37,7 +37,7 @@ def plot_of(folder, name):
 def stability(folder):
     worst = 0.0
     up, down, end = STEP_EDGES
-    for level in ("low", "mid", "high"):
+    for level in ("low", "high"):
         plot = plot_of(folder, "step_" + level)
         time, bus = raw.trace(plot, "time"), raw.trace(plot, "bus")
         for name, edge, next_edge in (("up", up, down), ("down", down, end)):

@@ -37,9 +37,11 @@ XSS7  ENTRY7 GS7 SENSE VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.12 AS=
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-XMB   PBIAS IBN   VSS VSS sky130_fd_pr__nfet_01v8  W=20 L=4   AD=5.8  AS=5.8  PD=40.58 PS=40.58 $ twice the OTA's 10 uA diode
-XMPD  PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8  W=20 L=2   AD=5.8  AS=5.8  PD=40.58 PS=40.58 $ 20 uA diode
-XMT   TAIL  PBIAS VDD VDD sky130_fd_pr__pfet_01v8  W=20 L=2   AD=5.8  AS=5.8  PD=40.58 PS=40.58 $ 20 uA tail, a full-window precharge in 12 ns
+XMB   PBIAS IBN   VSS VSS sky130_fd_pr__nfet_01v8     W=20 L=4 AD=5.8  AS=5.8  PD=40.58 PS=40.58 $ twice the OTA's 10 uA diode
+XMPD  PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8     W=20 L=2 AD=5.8  AS=5.8  PD=40.58 PS=40.58 $ 20 uA diode
+XMT   TAIL  PBIAS VDD VDD sky130_fd_pr__pfet_01v8     W=20 L=2 AD=5.8  AS=5.8  PD=40.58 PS=40.58 $ 20 uA tail, a full-window precharge in 12 ns
+XMPB  VCN   PBIAS VDD VDD sky130_fd_pr__pfet_01v8     W=5  L=2 AD=1.45 AS=1.45 PD=10.58 PS=10.58 $ 5 uA into the cascode bias
+XMCB  VCN   VCN   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2  L=2 AD=0.58 AS=0.58 PD=4.58  PS=4.58  $ cascode gates one overdrive above the cascodes' own
 
 * ----------------------------------------------------------------------------
 * Follower
@@ -47,11 +49,15 @@ XMT   TAIL  PBIAS VDD VDD sky130_fd_pr__pfet_01v8  W=20 L=2   AD=5.8  AS=5.8  PD
 * The output stays in its own loop while released, so the next precharge
 * starts from the last level and not from a rail. The pair sits in its own
 * well on the tail: its gate-to-body charge in weak inversion would
-* otherwise be taken from each newly sensed entry.
-XMI1  MIRROR SENSE  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=16 L=4 AD=4.64 AS=4.64 PD=32.58 PS=32.58 $ lvt senses 0.30 V at slow, 1.9 mV pair sigma
-XMI2  OUT    OUT    TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=16 L=4 AD=4.64 AS=4.64 PD=32.58 PS=32.58 $ lvt senses 0.30 V at slow, 1.9 mV pair sigma
-XMN1  MIRROR MIRROR VSS  VSS sky130_fd_pr__nfet_01v8_lvt W=8  L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58 $ diode near VREF, so both sides match at the window centre
-XMN2  OUT    MIRROR VSS  VSS sky130_fd_pr__nfet_01v8_lvt W=8  L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58 $ diode near VREF, so both sides match at the window centre
+* otherwise be taken from each newly sensed entry. The mirror is cascoded
+* because its output follows the entry across the window while its diode
+* does not, and that difference set the precharge error.
+XMI1  MIRROR SENSE  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=24 L=2   AD=6.96 AS=6.96 PD=48.58 PS=48.58 $ weak inversion for speed, 2.2 mV pair sigma
+XMI2  OUT    OUT    TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=24 L=2   AD=6.96 AS=6.96 PD=48.58 PS=48.58 $ weak inversion for speed, 2.2 mV pair sigma
+XMC1  MIRROR VCN    DIODE VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 AD=4.64 AS=4.64 PD=32.58 PS=32.58 $ output reaches 0.25 V at slow
+XMC2  OUT    VCN    SINK  VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 AD=4.64 AS=4.64 PD=32.58 PS=32.58 $ output reaches 0.25 V at slow
+XMN1  DIODE  MIRROR VSS   VSS sky130_fd_pr__nfet_01v8_lvt W=8  L=1   AD=2.32 AS=2.32 PD=16.58 PS=16.58 $ small gates keep the mirror pole above the unity gain
+XMN2  SINK   MIRROR VSS   VSS sky130_fd_pr__nfet_01v8_lvt W=8  L=1   AD=2.32 AS=2.32 PD=16.58 PS=16.58 $ small gates keep the mirror pole above the unity gain
 
 * ----------------------------------------------------------------------------
 * Drive switch

@@ -16,9 +16,10 @@ module sequencer #(
     // of code 3) of refresh restore the entry before the next code may take
     // the bus.
     parameter int MIN_REFRESH_CYCLES = 15,
-    // 34 us at 50 MHz. The extracted droop at the fast corner is 0.0874 deg
-    // in 20 us, and the droop line of the budget is 0.15 deg.
-    parameter int MAX_AGE_CYCLES     = 1700
+    // 32 us at 50 MHz. The extracted droop at the fast corner, sense switch
+    // included, is 0.0917 deg in 20 us, and the droop line of the budget is
+    // 0.15 deg, which it reaches after 32.7 us.
+    parameter int MAX_AGE_CYCLES     = 1600
 ) (
     input  logic       CLK,
     input  logic       RST_N,

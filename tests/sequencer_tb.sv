@@ -11,7 +11,7 @@ module sequencer_tb;
     parameter int SETTLE_CYCLES      = 2;
     parameter int LOCK_CYCLES        = 20;
     parameter int MIN_REFRESH_CYCLES = 15;
-    parameter int MAX_AGE_CYCLES     = 1700;
+    parameter int MAX_AGE_CYCLES     = 1600;
 
     localparam real PERIOD       = 20.0;
     localparam int  CHANGE_CYCLES = PRECHARGE_CYCLES + SETTLE_CYCLES + 2;

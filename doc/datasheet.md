@@ -185,7 +185,7 @@ The cycle counts are parameters of rtl/sequencer.sv, with the defaults below, on
 | SETTLE_CYCLES | 2 | 40 ns | OTA disabled after each select |
 | LOCK_CYCLES | 20 | 400 ns | lock dwell of each code in calibration |
 | MIN_REFRESH_CYCLES | 15 | 300 ns | least refresh before a new CODE_IN is taken |
-| MAX_AGE_CYCLES | 1700 | 34 us | longest time an entry may go without a refresh before STALE rises |
+| MAX_AGE_CYCLES | 1600 | 32 us | longest time an entry may go without a refresh before STALE rises |
 
 Calibration takes 8 x (3 + 1) + 8 x (2 + 1 + 2 + 20 + 1) = 240 cycles (4.80 us) from CAL_START. A code change in operation takes 21 cycles (420 ns) from the end of one refresh to the end of the next at the shortest.
 
