@@ -30,6 +30,10 @@ XPRE   entry0 entry1 entry2 entry3 entry4 entry5 entry6 entry7
 * once. That zero, with the switch's own 3.7 kOhm, brings the slow corner's
 * phase margin up without lowering Gm.
 XFILT  ctrl   ctrl_array VSS sky130_fd_pr__res_high_po W=1 L=25                $ 8 kOhm
+* The select edge pulls the bus for about a nanosecond while its switch
+* fills its channel. This capacitor and the filter resistor smooth that
+* before the shifter, at 60 MHz, far above the loop's crossover.
+XCSM   ctrl   VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1                    $ 0.2 pF
 
 * ---------------------------------------------------------------- shifter and buffer
 XPS    LOI_P LOI_N LOQ_P LOQ_N ctrl vref vlob ibps psp psn VDD VSS phase_shifter
