@@ -53,25 +53,28 @@ def settling_time(ends, residuals, initial, final):
 
 
 def record_points(visits):
-    """Window ends and lengths of the four agreement points.
+    """Window ends and lengths of the five agreement points.
 
-    visits: the record's visits in time order, code 3 (lock), code 7 and
-    code 3 (revisit), each with its enable rise and fall.
+    visits: the record's visits in time order, code 3 (lock), code 7, code 3
+    (revisit) and code 7 (revisit), each with its enable rise and fall. The
+    two held points differ in the sign of the step between the entries.
     """
     used = [visit for visit in visits if visit["enable_rise"] is not None]
-    if [visit["code"] for visit in used] != [3, 7, 3]:
-        raise ValueError("the record must visit codes 3, 7 and 3, not %s"
+    if [visit["code"] for visit in used] != [3, 7, 3, 7]:
+        raise ValueError("the record must visit codes 3, 7, 3 and 7, not %s"
                          % [visit["code"] for visit in used])
-    lock, _, revisit = used
+    lock, _, revisit, last = used
     for visit in used:
         if visit["enable_fall"] is None or visit["enable_fall"] <= visit["enable_rise"]:
             raise ValueError("code %d has no enable window" % visit["code"])
+    settle = whole_cycles(SETTLE_WINDOW)
     return {
         "lock_start": lock["enable_rise"],
         "dwell": (lock["enable_fall"], whole_cycles(DWELL_WINDOW)),
-        "held": (revisit["enable_rise"], whole_cycles(SETTLE_WINDOW)),
+        "held_3": (revisit["enable_rise"], settle),
         "revisit": (revisit["enable_fall"],
                     whole_cycles(min(DWELL_WINDOW, revisit["enable_fall"] - revisit["enable_rise"]))),
+        "held_7": (last["enable_rise"], settle),
     }
 
 

@@ -23,7 +23,7 @@ DECKS = os.path.join(ROOT, "model", "decks")
 def characterise(runner, supply):
     parameters = {"vdd": supply}
     parameters.update(char_signal.measure(runner))
-    parameters.update(char_storage.measure(runner))
+    parameters.update(char_storage.measure(runner, parameters["v_park"]))
     bad = [name for name, value in parameters.items() if not math.isfinite(value)]
     if bad:
         raise ValueError("parameters %s are not finite" % bad)
@@ -100,7 +100,8 @@ def record(runner, card, parameters, supply):
     stored = {}
     for visit in visits:
         if visit["enable_fall"] is not None:
-            stored[visit["code"]] = shifter_phase(parameters, control[time <= visit["enable_fall"]][-1])
+            stored.setdefault(visit["code"], shifter_phase(parameters,
+                                                            control[time <= visit["enable_fall"]][-1]))
     print("  record: corrections of code 3 and code 7 lie %.2f deg apart" % abs(stored[7] - stored[3]))
     if abs(stored[7] - stored[3]) < agreement.EXCITATION_DEG:
         raise ValueError("codes 3 and 7 are corrected by less than 15 deg apart")
@@ -109,7 +110,7 @@ def record(runner, card, parameters, supply):
     model_time = model_plot["time"]
     model_residual = raw.trace(model_plot, "residual")
     transistors, model = {}, {}
-    for name in ("tau", "dwell", "held", "revisit"):
+    for name in ("tau", "dwell", "held_3", "revisit", "held_7"):
         end, cycles = points[name]
         transistors[name] = transistor_residual(time, feedback, reference, end, cycles)
         model[name] = agreement.mean_over(model_time, model_residual, end, cycles)

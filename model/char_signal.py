@@ -86,6 +86,9 @@ PLAUSIBLE = {
     "win_hi":      (1.0,      2.2),
     "win_w":       (5e-3,     0.15),
     "tau_m":       (3e-9,     100e-9),
+    "v_park":      (0.1,      1.2),
+    "park_into":   (-1e6,     1e6),
+    "park_out":    (-1e6,     1e6),
     "fa0":         (0.3,      0.6),
     "fa1":         (-1.0,     1.0),
     "fa2":         (-10.0,    10.0),
@@ -228,6 +231,27 @@ def current_limits(at_positive, at_negative):
         raise ValueError("full drive of both signs pushes current the same way")
     into, out_of = max(at_positive, at_negative), min(at_positive, at_negative)
     return into, -out_of
+
+
+def parked_levels(drive, level, into, out_of):
+    """Level of the parked output branch at zero drive, and its change per
+    ampere of the current that the enabled OTA would put into CTRL, for
+    each sign (park_into, park_out).
+
+    drive and level are three points of the parked run, drive -x, 0 and +x;
+    into and out_of are the enabled OTA's full-drive current magnitudes, into
+    CTRL for the sign of drive that gives it.
+    """
+    drive = np.asarray(drive, dtype=float)
+    level = np.asarray(level, dtype=float)
+    if drive.shape != (3,) or level.shape != (3,):
+        raise ValueError("the parked run must hold three drive points")
+    if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(level))
+            and math.isfinite(into) and math.isfinite(out_of)):
+        raise ValueError("parked levels and currents must be finite")
+    if not (drive[0] < 0 < drive[2] and abs(drive[1]) < 1e-6 * drive[2]) or into <= 0 or out_of <= 0:
+        raise ValueError("drive must run -x, 0, +x and both currents must be positive")
+    return float(level[1]), float((level[2] - level[1]) / into), float((level[0] - level[1]) / -out_of)
 
 
 def tanh_limit(gm, drive, current):
@@ -519,6 +543,15 @@ def ota_parameters(runner):
     into, out_of = current_limits(current[1], current[0])
     result["ilim_p"] = tanh_limit(result["gm"], drive[1] if current[1] > 0 else drive[0], into)
     result["ilim_n"] = tanh_limit(result["gm"], drive[0] if current[1] > 0 else drive[1], out_of)
+
+    parked = _plot(runner, "signal_ota_parked.raw")
+    _alive(parked, "signal_ota parked branch")
+    drive = raw.trace(parked, "pdp") - raw.trace(parked, "pdn")
+    level = raw.trace(parked, "xota.branch")
+    if current[1] < 0:
+        drive, level = -drive[::-1], level[::-1]
+    result["v_park"], result["park_into"], result["park_out"] = parked_levels(
+        drive, level, into, out_of)
 
     edges = []
     for name, reference in (("upper", into), ("lower", -out_of)):

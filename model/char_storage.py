@@ -35,7 +35,7 @@ PLAUSIBLE = {
     "r_on_hi":    (50.0,     6e3),
     "r_pre":      (50.0,     6e3),
     "v_pre":      (0.45,     0.62),
-    "g_off":      (-1e-10,   1e-9),
+    "g_off":      (0.0,      1e-9),
     "g_junction": (1e-14,    1e-9),
     "q_sw_lo":    (-30e-15,  30e-15),
     "q_sw_mid":   (-30e-15,  30e-15),
@@ -44,6 +44,13 @@ PLAUSIBLE = {
     "q_en_fall_lo":  (-60e-15, 60e-15),
     "q_en_fall_mid": (-60e-15, 60e-15),
     "q_en_fall_hi":  (-60e-15, 60e-15),
+    "q_sel_rise_lo":  (-30e-15, 30e-15),
+    "q_sel_rise_mid": (-30e-15, 30e-15),
+    "q_sel_rise_hi":  (-30e-15, 30e-15),
+    "q_en_rise_lo":   (-60e-15, 60e-15),
+    "q_en_rise_mid":  (-60e-15, 60e-15),
+    "q_en_rise_hi":   (-60e-15, 60e-15),
+    "q_pre_fall": (-60e-15,  60e-15),
     "r_vpre":     (2e3,      20e3),
     "c_vpre":     (5e-12,    20e-12),
     "i_vpre":     (10e-6,    100e-6),
@@ -160,7 +167,9 @@ def leak_terms(c_entry, first, second, rest):
 
     Each state is (v_entry, v_bus, dv_dt). The current out of the entry is
     -c_entry * dv_dt = g_off * (v_entry - v_bus) + g_junction * (v_entry - rest),
-    with rest the entry's level at rest. Returns (g_off, g_junction).
+    with rest the entry's level at rest. An off conductance that solves
+    negative is set to zero and the junction term alone is fitted to both
+    states by least squares. Returns (g_off, g_junction).
     """
     if not np.isfinite(c_entry) or c_entry <= 0:
         raise ValueError("entry capacitance must be positive")
@@ -174,6 +183,9 @@ def leak_terms(c_entry, first, second, rest):
         raise ValueError("the two states must differ in entry-to-bus voltage")
     leak = np.array([-c_entry * rate for _, _, rate in states])
     g_off, g_junction = np.linalg.solve(matrix, leak)
+    if g_off < 0:
+        g_off = 0.0
+        g_junction = float(np.dot(matrix[:, 1], leak) / np.dot(matrix[:, 1], matrix[:, 1]))
     return float(g_off), float(g_junction)
 
 
@@ -191,6 +203,20 @@ def step_charge(time, values, farad, before, after):
         raise ValueError("capacitance must be positive")
     change = np.interp(after, time, values) - np.interp(before, time, values)
     return float(farad * change)
+
+
+def shared_charge(before, after, farad, added, level):
+    """Charge an edge puts on a node of capacitance farad that the same edge
+    joins to a capacitance `added` standing at `level`: the charge beyond
+    plain sharing, (farad + added) * after - farad * before - added * level.
+    """
+    values = [float(value) for value in (before, after, farad, added, level)]
+    if not all(np.isfinite(values)):
+        raise ValueError("levels and capacitances must be finite")
+    if values[2] <= 0 or values[3] < 0:
+        raise ValueError("capacitances must be positive")
+    before, after, farad, added, level = values
+    return (farad + added) * after - farad * before - added * level
 
 
 def checked(parameters):
@@ -278,18 +304,27 @@ def _admittances(runner):
     return found
 
 
-def _fall(runner, suffix, level, enabled):
-    """Entry 3 and bus across a select fall on the floating core."""
-    runner.run("storage_fall_" + suffix, _body("storage_fall", level=level, enabled=enabled,
-                                               edge_time=EDGE_TIME_S).replace(
-        "write storage_fall.raw", "write storage_fall_%s.raw" % suffix))
-    plot = _plot(runner, "storage_fall_%s.raw" % suffix)
-    _alive(plot, "storage_fall")
+def _edge(runner, suffix, level, select, enable, preset=(0, 0)):
+    """Entry 3 and bus across select, enable and preset edges on the
+    floating core.
+
+    select, enable and preset are (from, to) pairs of logic levels, 0 or 1.
+    """
+    name = "storage_edge_" + suffix
+    body = _body("storage_edge", level=level, sel_from=select[0], sel_to=select[1],
+                 en_from=enable[0], en_to=enable[1], pre_from=preset[0], pre_to=preset[1],
+                 edge_time=EDGE_TIME_S)
+    runner.run(name, body.replace("write storage_edge.raw", "write %s.raw" % name))
+    plot = _plot(runner, name + ".raw")
+    _alive(plot, "storage_edge")
     return _vector(plot, "time"), raw.trace(plot, "xarr.entry3"), raw.trace(plot, "ctrl_array")
 
 
-def measure(runner):
-    """Storage array and bus parameters at the runner's corner, SI units."""
+def measure(runner, v_park):
+    """Storage array and bus parameters at the runner's corner, SI units.
+
+    v_park is the OTA's parked branch level at zero drive.
+    """
     levels = {"level_low": LEVEL_LOW_V, "level_high": LEVEL_HIGH_V}
 
     # ---------------------------------------------------------------- admittances
@@ -326,21 +361,46 @@ def measure(runner):
     found["g_off"], found["g_junction"] = leak_terms(found["c_entry"], falling, rising,
                                                      found["v_rest_entry"])
 
-    # ---------------------------------------------------------------- switch charge
+    # ---------------------------------------------------------------- falling edges
     # The select falls with OTA_EN already low, so the bus and CTRL float as
     # in the core. Held by a source, the bus would take none of the charge
     # and the entry about five times its share.
     window = (EDGE_TIME_S, EDGE_TIME_S + SETTLE_S)
-    for suffix, level in (("lo", LEVEL_LOW_V), ("mid", level_mid), ("hi", LEVEL_HIGH_V)):
-        time, entry, bus = _fall(runner, suffix, level, enabled=0)
+    levels = (("lo", LEVEL_LOW_V), ("mid", level_mid), ("hi", LEVEL_HIGH_V))
+    floating = found["c_bus"] + found["c_ctrl"]
+    for suffix, level in levels:
+        time, entry, bus = _edge(runner, "fall_" + suffix, level, (1, 0), (0, 0))
         found["q_sw_" + suffix] = step_charge(time, entry, found["c_entry"], *window)
         if suffix == "mid":
-            found["q_sw_bus"] = step_charge(time, bus, found["c_bus"] + found["c_ctrl"], *window)
+            found["q_sw_bus"] = step_charge(time, bus, floating, *window)
 
     # OTA_EN falling with the select adds the OTA's own charge on the
     # floating CTRL, far less than it puts into a source that holds CTRL
-    for suffix, level in (("lo", LEVEL_LOW_V), ("mid", level_mid), ("hi", LEVEL_HIGH_V)):
-        time, _, bus = _fall(runner, "enabled_" + suffix, level, enabled=1)
-        found["q_en_fall_" + suffix] = (step_charge(time, bus, found["c_bus"] + found["c_ctrl"], *window)
-                                        - found["q_sw_bus"])
+    for suffix, level in levels:
+        time, _, bus = _edge(runner, "fall_enabled_" + suffix, level, (1, 0), (1, 0))
+        found["q_en_fall_" + suffix] = step_charge(time, bus, floating, *window) - found["q_sw_bus"]
+
+    # The preset switch has no dummy, so PRESET falling with its select drops
+    # the floating bus by tens of millivolts. Only the VPRE level matters.
+    time, _, bus = _edge(runner, "fall_preset", found["v_pre"], (1, 0), (0, 0), (1, 0))
+    found["q_pre_fall"] = step_charge(time, bus, floating, *window) - found["q_sw_bus"]
+
+    # ---------------------------------------------------------------- rising edges
+    # A rising select leaves entry and bus joined, so only their total
+    # charge is kept. The entry dummy releases its charge after the switch
+    # has joined the bus, and the bus dummy after the switch is on, so the
+    # total is not the falling edge's with its sign turned.
+    joined = found["c_entry"] + floating
+    for suffix, level in levels:
+        time, entry, _ = _edge(runner, "rise_" + suffix, level, (0, 1), (0, 0))
+        found["q_sel_rise_" + suffix] = step_charge(time, entry, joined, *window)
+
+    # OTA_EN rising on a selected entry joins the output branch, parked on
+    # the mirror node, to CTRL. The model shares the branch itself, so only
+    # the charge beyond that sharing is kept. The OTA rests here, so the
+    # branch stands at its zero-drive level.
+    for suffix, level in levels:
+        time, entry, _ = _edge(runner, "rise_enabled_" + suffix, level, (1, 1), (0, 1))
+        before, after = np.interp(window, time, entry)
+        found["q_en_rise_" + suffix] = shared_charge(before, after, joined, found["c_out"], v_park)
     return checked(found)

@@ -20,9 +20,12 @@ module wanlock_model(sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, preset, ota
     // entry[k] is the storage capacitor of code k. detected is the detector
     // output pdp - pdn behind its hold pole, drive the OTA output current
     // behind its mirror pole (in units of CURRENT_UNIT), path the FB phase
-    // behind the shifter, buffer and PA tank, preset_level the VPRE node.
+    // behind the shifter, buffer and PA tank, preset_level the VPRE node,
+    // ota_out the OTA output branch, select_lag and enable_lag the
+    // select sum and OTA_EN behind EDGE_TAU, which time the rising-edge
+    // charges.
     electrical entry0, entry1, entry2, entry3, entry4, entry5, entry6, entry7;
-    electrical detected, drive, path, preset_level;
+    electrical detected, drive, path, preset_level, ota_out, select_lag, enable_lag;
 
     // ------------------------------------------------------------------------
     // Parameters
@@ -54,6 +57,9 @@ module wanlock_model(sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, preset, ota
     parameter real win_hi        = 1.701;
     parameter real win_w         = 0.05216     from (0:inf);
     parameter real tau_m         = 1.685e-08   from (0:inf);
+    parameter real v_park        = 0.57;
+    parameter real park_into     = 0;
+    parameter real park_out      = 0;
     parameter real c_out         = 9.221e-14   from (0:inf);
 
     // shifter, buffer and PA at code 7: r at CTRL = 0.25 V + k * 25 mV,
@@ -104,7 +110,7 @@ module wanlock_model(sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, preset, ota
     parameter real i_vpre        = 3.822e-05   from (0:inf);
     parameter real v_rest_entry  = 0.03559;
     parameter real v_rest_bus    = 0.06557;
-    parameter real g_off         = -1.507e-13;
+    parameter real g_off         = 0           from [0:inf);
     parameter real g_junction    = 3.307e-12   from (0:inf);
     parameter real q_sw_lo       = -1.77e-15;
     parameter real q_sw_mid      = 7.232e-16;
@@ -113,6 +119,13 @@ module wanlock_model(sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, preset, ota
     parameter real q_en_fall_lo  = 1.4e-15;
     parameter real q_en_fall_mid = -2.292e-15;
     parameter real q_en_fall_hi  = -4.059e-15;
+    parameter real q_pre_fall     = 0;
+    parameter real q_sel_rise_lo  = 0;
+    parameter real q_sel_rise_mid = 0;
+    parameter real q_sel_rise_hi  = 0;
+    parameter real q_en_rise_lo   = 0;
+    parameter real q_en_rise_mid  = 0;
+    parameter real q_en_rise_hi   = 0;
 
     // ------------------------------------------------------------------------
     // Constants of the formulation
@@ -128,10 +141,12 @@ module wanlock_model(sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, preset, ota
     localparam real V_LO         = 0.30;
     localparam real V_HI         = 0.75;
     localparam real REST_CONDUCTANCE = 1e-12;
+    localparam real BRANCH_R     = 1e3;
+    localparam real EDGE_TAU     = 2e-9;
 
     real x, shift, amplitude, gain, null_deg, target;
     real excess, current, factor;
-    real enable, level, r_on, selected;
+    real enable, presetting, level, r_on, selected, v_joined, rising, extra, parked;
     real select[0:7], v_entry[0:7], conductance[0:7], channel[0:7];
     integer k, j, index;
     real knot[0:24], probe[0:8], mapped[0:8], position, t, p0, p1, p2, p3;
@@ -254,7 +269,7 @@ module wanlock_model(sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, preset, ota
         // ---------------------------------------------------------------- OTA
         // gm (vd - vos), limited to ilim each way, rolled off at the window
         // ends and delayed by the mirror pole. The current flows into the
-        // parked output branch while OTA_EN is low, so the output switch
+        // ota_out output branch while OTA_EN is low, so the output switch
         // passes it at once.
         excess = gm * (V(detected) - ota_vos);
         if (excess >= 0) begin
@@ -266,11 +281,15 @@ module wanlock_model(sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, preset, ota
         end
         I(drive) <+ tau_m * ddt(V(drive)) + V(drive) - factor * current / CURRENT_UNIT;
 
-        // output branch: c_out on CTRL only while OTA_EN is high
-        I(ctrl) <+ enable * c_out * ddt(V(ctrl));
+        // Output branch. While OTA_EN is low it is ota_out on the mirror node
+        // at v_park, and OTA_EN rising shares it with CTRL.
+        I(ota_out) <+ ddt(c_out * V(ota_out));
+        I(ota_out, ctrl) <+ enable * (V(ota_out) - V(ctrl)) / BRANCH_R;
+        I(ota_out) <+ (1 - enable) * (V(ota_out) - v_park) / BRANCH_R;
 
-        // the enable gates' own charge, q_en_fall onto the floating CTRL as
-        // OTA_EN falls, and its opposite as it rises
+        // enable gate charge, q_en_fall onto the floating CTRL as OTA_EN
+        // falls and its opposite as it rises, with the rising edge's own
+        // difference added below
         I(ctrl) <+ ddt(enable * three_point(clamp(V(ctrl), 0.15, 0.95), V_LO, vref, V_HI,
                                             q_en_fall_lo, q_en_fall_mid, q_en_fall_hi));
 
@@ -280,9 +299,11 @@ module wanlock_model(sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, preset, ota
         I(bus) <+ c_bus * ddt(V(bus));
 
         // ---------------------------------------------------------------- preset level
-        // VPRE is a follower on 10 pF, its current limited to its tail
-        I(bus, preset_level) <+ 0.5 * (1 + tanh((V(preset) - vdd / 2) / LOGIC_WIDTH))
-                                * (V(bus) - V(preset_level)) / r_pre;
+        // VPRE is a follower on 10 pF, its current limited to its tail. The
+        // preset switch's own charge lands on the bus as PRESET falls.
+        presetting = 0.5 * (1 + tanh((V(preset) - vdd / 2) / LOGIC_WIDTH));
+        I(bus, preset_level) <+ presetting * (V(bus) - V(preset_level)) / r_pre;
+        I(bus) <+ ddt(q_pre_fall * presetting);
         I(preset_level) <+ c_vpre * ddt(V(preset_level))
                          - i_vpre * tanh((v_pre - V(preset_level)) / (r_vpre * i_vpre));
 
@@ -319,6 +340,27 @@ module wanlock_model(sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, preset, ota
         I(entry6) <+ ddt(c_entry * V(entry6) + channel[6]) + g_junction * (V(entry6) - v_rest_entry);
         I(entry7) <+ ddt(c_entry * V(entry7) + channel[7]) + g_junction * (V(entry7) - v_rest_entry);
         I(bus)    <+ ddt(q_sw_bus * selected);
+
+        // ---------------------------------------------------------------- rising-edge charges
+        // A plain charge gives back on a rising edge what it took on the
+        // falling one. The transistors do not, so each rising edge adds its
+        // difference, spread over the lag of its select or enable. The lag
+        // runs 2 ns against 20 ns cycles, so a rise never meets the tail of
+        // a fall.
+        I(select_lag) <+ ddt(EDGE_TAU * V(select_lag)) + V(select_lag) - selected;
+        I(enable_lag) <+ ddt(EDGE_TAU * V(enable_lag)) + V(enable_lag) - enable;
+
+        v_joined = clamp(V(bus), 0.15, 0.95);
+        rising   = max(selected - V(select_lag), 0) / EDGE_TAU;
+        extra    = three_point(v_joined, V_LO, vref, V_HI, q_sel_rise_lo, q_sel_rise_mid, q_sel_rise_hi)
+                 + three_point(v_joined, V_LO, vref, V_HI, q_sw_lo, q_sw_mid, q_sw_hi) + q_sw_bus;
+        I(bus) <+ -rising * extra;
+
+        v_joined = clamp(V(ctrl), 0.15, 0.95);
+        rising   = max(enable - V(enable_lag), 0) / EDGE_TAU;
+        extra    = three_point(v_joined, V_LO, vref, V_HI, q_en_rise_lo, q_en_rise_mid, q_en_rise_hi)
+                 + three_point(v_joined, V_LO, vref, V_HI, q_en_fall_lo, q_en_fall_mid, q_en_fall_hi);
+        I(ctrl) <+ -rising * extra;
 
         // CTRL rests where the disabled OTA leaves it. The conductance only
         // gives the node a DC level, and is far below every other path.

@@ -69,21 +69,37 @@ def visit(code, rise, fall):
     return {"code": code, "start": rise - 40e-9, "end": fall, "enable_rise": rise, "enable_fall": fall}
 
 
+RECORD = [(3, 245e-9, 645e-9), (7, 705e-9, 1005e-9), (3, 1065e-9, 1365e-9), (7, 1425e-9, 1450e-9)]
+
+
 def test_record_points():
-    visits = [visit(3, 245e-9, 645e-9), visit(7, 705e-9, 1005e-9), visit(3, 1065e-9, 1365e-9)]
-    points = agreement.record_points(visits)
+    points = agreement.record_points([visit(*entry) for entry in RECORD])
     assert points["lock_start"] == 245e-9
     assert points["dwell"] == (645e-9, 90)
-    assert points["held"] == (1065e-9, 18)
+    assert points["held_3"] == (1065e-9, 18)
     assert points["revisit"] == (1365e-9, 90)
+    assert points["held_7"] == (1425e-9, 18)
+    assert len(points) == 5
 
 
-def test_record_points_need_codes_3_7_3():
+def test_record_points_need_codes_3_7_3_7():
+    swapped = [(7, 245e-9, 645e-9), (3, 705e-9, 1005e-9)] + RECORD[2:]
     with pytest.raises(ValueError):
-        agreement.record_points([visit(7, 245e-9, 645e-9), visit(3, 705e-9, 1005e-9),
-                                 visit(3, 1065e-9, 1365e-9)])
+        agreement.record_points([visit(*entry) for entry in swapped])
     with pytest.raises(ValueError):
-        agreement.record_points([visit(3, 245e-9, 645e-9), visit(7, 705e-9, 1005e-9)])
+        agreement.record_points([visit(*entry) for entry in RECORD[:3]])
+    with pytest.raises(ValueError):
+        agreement.record_points([visit(*entry) for entry in RECORD + [(3, 1500e-9, 1600e-9)]])
+
+
+def test_record_points_need_every_enable_window():
+    closed = RECORD[:3] + [(7, 1425e-9, 1425e-9)]
+    with pytest.raises(ValueError):
+        agreement.record_points([visit(*entry) for entry in closed])
+    broken = [visit(*entry) for entry in RECORD]
+    broken[3]["enable_fall"] = None
+    with pytest.raises(ValueError):
+        agreement.record_points(broken)
 
 
 # ---------------------------------------------------------------- worst difference
@@ -91,6 +107,13 @@ def test_worst_difference_in_both_orders():
     transistors = {"tau": -5.0, "dwell": 0.2}
     assert agreement.worst_difference({"tau": -5.3, "dwell": 0.9}, transistors) == pytest.approx(0.7)
     assert agreement.worst_difference({"tau": -4.1, "dwell": 0.3}, transistors) == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("first, second", [(0.35, -0.62), (-0.62, 0.35)])
+def test_worst_difference_takes_either_held_point(first, second):
+    transistors = {"dwell": 0.1, "held_3": 0.8, "held_7": -0.9}
+    model = {"dwell": 0.1, "held_3": 0.8 + first, "held_7": -0.9 + second}
+    assert agreement.worst_difference(model, transistors) == pytest.approx(0.62)
 
 
 def test_worst_difference_needs_the_same_points():

@@ -237,3 +237,23 @@ def test_tanh_limit_rejects_bad_input():
         signal.tanh_limit(38e-6, 0.12, 0.0)
     with pytest.raises(ValueError):
         signal.tanh_limit(math.nan, 0.12, 2e-6)
+
+
+# ---------------------------------------------------------------- parked output branch
+def test_parked_levels_known_answer():
+    # 0.57 V at rest, up 60 mV with 3 uA into CTRL, down 30 mV with 2 uA out
+    found = signal.parked_levels([-0.12, 0.0, 0.12], [0.54, 0.57, 0.63], 3e-6, 2e-6)
+    assert found == pytest.approx((0.57, 2e4, 1.5e4))
+    swapped = signal.parked_levels([-0.12, 0.0, 0.12], [0.63, 0.57, 0.54], 3e-6, 2e-6)
+    assert swapped == pytest.approx((0.57, -1e4, -3e4))
+
+
+def test_parked_levels_reject_bad_input():
+    with pytest.raises(ValueError):
+        signal.parked_levels([-0.12, 0.12], [0.54, 0.63], 3e-6, 2e-6)
+    with pytest.raises(ValueError):
+        signal.parked_levels([0.12, 0.0, -0.12], [0.54, 0.57, 0.63], 3e-6, 2e-6)
+    with pytest.raises(ValueError):
+        signal.parked_levels([-0.12, 0.0, 0.12], [0.54, np.nan, 0.63], 3e-6, 2e-6)
+    with pytest.raises(ValueError):
+        signal.parked_levels([-0.12, 0.0, 0.12], [0.54, 0.57, 0.63], 0.0, 2e-6)

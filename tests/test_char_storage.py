@@ -19,8 +19,10 @@ GOOD = {
     "r_on_lo": 261.0, "r_on_mid": 368.0, "r_on_hi": 685.0, "r_pre": 373.0, "v_pre": 0.532,
     "g_off": 1.5e-12, "g_junction": 3.1e-12,
     "q_sw_lo": -1.8e-15, "q_sw_mid": 0.7e-15, "q_sw_hi": 1.9e-15,
-    "q_sw_bus": -1.2e-15, "q_en_fall_lo": -0.5e-15, "q_en_fall_mid": -3e-15, "q_en_fall_hi": -4e-15, "r_vpre": 6.4e3, "c_vpre": 9.8e-12, "i_vpre": 38e-6,
-    "v_rest_entry": 0.036, "v_rest_bus": 0.066,
+    "q_sw_bus": -1.2e-15, "q_en_fall_lo": -0.5e-15, "q_en_fall_mid": -3e-15, "q_en_fall_hi": -4e-15,
+    "q_sel_rise_lo": 1.1e-15, "q_sel_rise_mid": 0.4e-15, "q_sel_rise_hi": -0.8e-15,
+    "q_en_rise_lo": 2.5e-15, "q_en_rise_mid": 3.1e-15, "q_en_rise_hi": 4.2e-15, "q_pre_fall": -11e-15,
+    "r_vpre": 6.4e3, "c_vpre": 9.8e-12, "i_vpre": 38e-6, "v_rest_entry": 0.036, "v_rest_bus": 0.066,
 }
 
 
@@ -138,10 +140,22 @@ def test_leak_terms_sign_and_scale():
     second = leaking(2e-12, 4e-12, 20e-12, 0.30, 0.75)
     flipped = [(entry, level, -rate) for entry, level, rate in (first, second)]
     g_off, g_junction = char_storage.leak_terms(2e-12, *flipped, REST)
-    assert g_off == pytest.approx(-4e-12, rel=1e-9)
-    assert g_junction == pytest.approx(-20e-12, rel=1e-9)
+    assert g_off == 0.0
+    assert g_junction < 0
     _, doubled = char_storage.leak_terms(4e-12, first, second, REST)
     assert doubled == pytest.approx(40e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_leak_terms_never_negative_off_conductance(order):
+    # -1 pS off, 20 pS junction: the junction alone is fitted to both
+    # states, 11.2315 / 0.5717 pS by hand
+    pair = [leaking(2e-12, -1e-12, 20e-12, 0.75, 0.30), leaking(2e-12, -1e-12, 20e-12, 0.30, 0.75)]
+    if order:
+        pair.reverse()
+    g_off, g_junction = char_storage.leak_terms(2e-12, *pair, REST)
+    assert g_off == 0.0
+    assert g_junction == pytest.approx(19.646e-12, rel=1e-3)
 
 
 def test_leak_terms_bad_input():
@@ -181,13 +195,32 @@ def test_step_charge_bad_input():
         char_storage.step_charge(time, values, 2e-12, 2e-9, 32e-9)
 
 
+def test_shared_charge_known_answer():
+    # 2.2 pF from 0.50 V to 0.52 V while 0.1 pF at 0.60 V joins it
+    found = char_storage.shared_charge(0.50, 0.52, 2.2e-12, 0.1e-12, 0.60)
+    assert found == pytest.approx(2.3e-12 * 0.52 - 2.2e-12 * 0.50 - 0.1e-12 * 0.60, rel=1e-12)
+    assert found == pytest.approx(36e-15, rel=1e-9)
+    assert char_storage.shared_charge(0.52, 0.50, 2.2e-12, 0.0, 0.60) == pytest.approx(-44e-15, rel=1e-9)
+    plain = (2.2e-12 * 0.50 + 0.1e-12 * 0.60) / 2.3e-12
+    assert char_storage.shared_charge(0.50, plain, 2.2e-12, 0.1e-12, 0.60) == pytest.approx(0, abs=1e-20)
+
+
+def test_shared_charge_bad_input():
+    with pytest.raises(ValueError):
+        char_storage.shared_charge(0.5, float("nan"), 2.2e-12, 0.1e-12, 0.6)
+    with pytest.raises(ValueError):
+        char_storage.shared_charge(0.5, 0.52, 0.0, 0.1e-12, 0.6)
+    with pytest.raises(ValueError):
+        char_storage.shared_charge(0.5, 0.52, 2.2e-12, -0.1e-12, 0.6)
+
+
 # ---------------------------------------------------------------- ranges
 def test_checked_passes_a_plausible_set():
     assert char_storage.checked(GOOD) == pytest.approx(GOOD)
 
 
 @pytest.mark.parametrize("name,factor", [("c_entry", 2.0), ("c_bus", 0.5), ("r_filt", 2.0),
-                                         ("v_pre", 2.0), ("g_off", -1e3)])
+                                         ("v_pre", 2.0), ("g_off", -1.0)])
 def test_checked_catches_a_lost_factor(name, factor):
     with pytest.raises(ValueError):
         char_storage.checked(dict(GOOD, **{name: GOOD[name] * factor}))
@@ -230,21 +263,22 @@ class StubRunner:
 
 def test_dead_bias_raises(tmp_path):
     with pytest.raises(SimulationError):
-        char_storage.measure(StubRunner(tmp_path, 0.001))
+        char_storage.measure(StubRunner(tmp_path, 0.001), 0.57)
 
 
 def test_missing_results_raise(tmp_path):
     with pytest.raises(SimulationError):
-        char_storage.measure(StubRunner(tmp_path, None))
+        char_storage.measure(StubRunner(tmp_path, None), 0.57)
     with pytest.raises((SimulationError, ValueError)):
-        char_storage.measure(StubRunner(tmp_path, 0.046))
+        char_storage.measure(StubRunner(tmp_path, 0.046), 0.57)
 
 
 def test_decks_probe_the_named_nodes():
     probes = {"storage_ac": ["xbias.ns", "i(vbus)", "i(vctrl)", "v(vpre)"],
               "storage_leak": ["xfall.entry3", "xrise.entry3", "xbias.ns"],
-              "storage_fall": ["xarr.entry3", "ctrl_array", "xbias.ns"],
-              "storage_cold": ["xarr.entry3", "ctrl_array", "xbias.ns", "xmpt", "v(vpre)"]}
+              "storage_edge": ["xarr.entry3", "ctrl_array", "xbias.ns", "sel_from", "en_to", "pre_from"],
+              "storage_cold": ["xarr.entry3", "ctrl_array", "xbias.ns", "xmpt",
+                               "v(vpre)"]}
     for name, nodes in probes.items():
         body = char_storage._body(name, level_low=0.3, level_high=0.75)
         for node in nodes:

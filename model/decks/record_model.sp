@@ -11,6 +11,6 @@ NLOOP  0 0 0 sel3 0 0 0 sel7 preset ota_en pa_phase pa_amp
 
 .control
 pre_osdi wanlock.osdi
-tran 0.1n 1.4u 0 0.2n
+tran 0.1n 1.45u 0 0.2n
 write record_model.raw v(residual) v(fb_amp) v(ctrl) v(bus) v(sel3) v(sel7) v(preset) v(ota_en) v(held3) v(held7)
 .endc

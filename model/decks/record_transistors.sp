@@ -17,6 +17,6 @@ XPA    out_p out_n b0 b1 b2 step fb pa_model
 
 .control
 option klu
-tran 40p 1.4u
+tran 40p 1.45u
 write record_transistors.raw
 .endc

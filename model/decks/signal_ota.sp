@@ -4,7 +4,8 @@
 * The OTA's inputs sit at VCM through the detector's 1 kOhm, and its output
 * is held by a source (at VREF unless swept), so every figure is a current
 * into CTRL. Runs: zero-current point and Gm, the current limits at
-* +-0.12 V, the two window ends at full drive and the AC transconductance.
+* +-0.12 V, the two window ends at full drive, the AC transconductance and
+* the parked output branch's level at zero and full drive.
 .include ROOT/cells/wire_loads.spice
 
 * ---------------------------------------------------------------- supply and bias
@@ -36,7 +37,7 @@ VOUT   ctrl hold 0
 
 .control
 option klu
-save i(vout) v(pdp) v(pdn) v(ctrl) v(vref) v(vdd) v(xbias.ns)
+save i(vout) v(pdp) v(pdn) v(ctrl) v(vref) v(vdd) v(xbias.ns) v(xota.branch)
 
 op
 write signal_ota_op.raw
@@ -69,5 +70,10 @@ alter vdif dc = 0
 * transconductance against frequency, taken at the pins
 ac dec 20 1k 100meg
 write signal_ota_ac.raw
+
+* output branch parked on the mirror node, which carries the drive current
+alter ven dc = 0
+dc vdif -0.12 0.12 0.12
+write signal_ota_parked.raw
 
 .endc

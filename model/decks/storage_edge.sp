@@ -1,9 +1,11 @@
 * ----------------------------------------------------------------------------
-* storage_fall.sp  Switch charge of entry 3 as its select falls
+* storage_edge.sp  Select and enable edge charges on the floating core
 * ----------------------------------------------------------------------------
 * The core as the top level wires it, the bus and CTRL floating as they do
-* at every select fall. With enabled at 1, OTA_EN falls with the select, as
-* the sequencer drives them. 100 MOhm only defines the nodes at DC.
+* at every select and enable edge. SEL3 moves from sel_from to sel_to,
+* OTA_EN from en_from to en_to and PRESET from pre_from to pre_to at
+* edge_time, each as a fraction of VDD.
+* 100 MOhm only defines the nodes at DC.
 .include ROOT/benches/pa_model.spice
 .include ROOT/cells/wire_loads.spice
 
@@ -27,9 +29,9 @@ RLOQP  loq_p 0 50
 RLOQN  loq_n 0 50
 
 * ---------------------------------------------------------------- logic through 50 ohm
-VSEL3P sel3_s   0 pwl(0 {vdd} {edge_time} {vdd} {edge_time+150p} 0)
-VPRE   preset_s 0 0
-VEN    en_s     0 pwl(0 {enabled*vdd} {edge_time} {enabled*vdd} {edge_time+150p} 0)
+VSEL3P sel3_s   0 pwl(0 {sel_from*vdd} {edge_time} {sel_from*vdd} {edge_time+150p} {sel_to*vdd})
+VPRE   preset_s 0 pwl(0 {pre_from*vdd} {edge_time} {pre_from*vdd} {edge_time+150p} {pre_to*vdd})
+VEN    en_s     0 pwl(0 {en_from*vdd} {edge_time} {en_from*vdd} {edge_time+150p} {en_to*vdd})
 RSEL3  sel3_s   sel3   50
 RPRE   preset_s preset 50
 REN    en_s     en_in  50
@@ -62,10 +64,10 @@ RHB    hold ctrl_array 100meg
 
 * ---------------------------------------------------------------- run
 .option reltol=1e-5 vntol=1e-8 abstol=1e-14
-.save v(ctrl) v(ctrl_array) v(xarr.entry3) v(xbias.ns)
+.save v(ctrl) v(ctrl_array) v(xarr.entry3) v(xbias.ns) v(xota.branch)
 .tran 0.5n {edge_time+32n}
 
 .control
 run
-write storage_fall.raw
+write storage_edge.raw
 .endc
