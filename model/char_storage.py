@@ -20,6 +20,10 @@ LEAK_TIME_S = 1e-6
 LEAK_SKIP_S = 0.2e-6
 EDGE_TIME_S = 2e-9                     # select edges start here
 SETTLE_S = 30e-9
+FOLLOWER_LOAD_F = 500e-15              # bus load of the follower runs
+FOLLOWER_EDGE_S = 10e-9                # entry steps start here
+FOLLOWER_STEP_V = 0.01
+LINEAR_SHARE = 0.9                     # slew below this share of linear is a limit
 
 # ---------------------------------------------------------------- plausible ranges
 # Wide enough for every corner, narrow enough to catch a lost factor of 2
@@ -51,6 +55,12 @@ PLAUSIBLE = {
     "q_en_rise_mid":  (-60e-15, 60e-15),
     "q_en_rise_hi":   (-60e-15, 60e-15),
     "q_pre_fall": (-60e-15,  60e-15),
+    "pc_vos_lo":  (-30e-3,   30e-3),
+    "pc_vos_mid": (-30e-3,   30e-3),
+    "pc_vos_hi":  (-30e-3,   30e-3),
+    "pc_gm":      (10e-6,    2e-3),
+    "pc_i_up":    (1e-6,     1e-2),
+    "pc_i_down":  (1e-6,     1e-2),
     "r_vpre":     (2e3,      20e3),
     "c_vpre":     (5e-12,    20e-12),
     "i_vpre":     (10e-6,    100e-6),
@@ -217,6 +227,67 @@ def shared_charge(before, after, farad, added, level):
         raise ValueError("capacitances must be positive")
     before, after, farad, added, level = values
     return (farad + added) * after - farad * before - added * level
+
+
+def offsets(entry, bus, levels):
+    """Follower offset, bus less entry, at each level of a DC sweep."""
+    entry, bus = _trace_pair(entry, bus)
+    if np.any(np.diff(entry) <= 0):
+        raise ValueError("the entry sweep must rise")
+    levels = [float(level) for level in levels]
+    if any(not entry[0] <= level <= entry[-1] for level in levels):
+        raise ValueError("a level lies outside the sweep")
+    return [float(np.interp(level, entry, bus - entry)) for level in levels]
+
+
+def _trace_pair(first, second):
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.ndim != 1 or first.shape != second.shape or first.size < 3:
+        raise ValueError("traces are empty or garbled")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise ValueError("a trace holds a non-finite value")
+    return first, second
+
+
+def step_response(time, values, start):
+    """Time constant (to 63 %) and steepest slope of a step that starts at
+    `start`, with the first and last values as its ends. The slope is the
+    steepest over any 0.2 ns, so that single time points do not set it."""
+    time, values = _trace_pair(time, values)
+    if not time[0] < start < time[-1]:
+        raise ValueError("the step lies outside the record")
+    before = float(np.interp(start, time, values))
+    change = values[-1] - before
+    if change == 0:
+        raise ValueError("the record holds no step")
+    progress = (values - before) / change
+    reached = np.nonzero((time > start) & (progress >= 1 - np.exp(-1)))[0]
+    if reached.size == 0:
+        raise ValueError("the step never reaches 63 %")
+    grid = np.arange(start, time[-1], 0.2e-9)
+    sampled = np.interp(grid, time, values)
+    return float(time[reached[0]] - start), float(np.max(np.abs(np.diff(sampled))) / 0.2e-9)
+
+
+def slew_limit(gm, step, current, share=LINEAR_SHARE):
+    """Limit I of I tanh(gm x / I) that gives the steepest current read on
+    a full step, or a limit far above it where the follower stays linear."""
+    values = [float(value) for value in (gm, step, current)]
+    if not all(np.isfinite(values)) or min(values) <= 0:
+        raise ValueError("slew inputs must be positive and finite")
+    gm, step, current = values
+    linear = gm * step
+    if current >= share * linear:
+        return 10 * linear
+    low, high = current, 1e3 * current
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if middle * np.tanh(linear / middle) < current:
+            low = middle
+        else:
+            high = middle
+    return float(0.5 * (low + high))
 
 
 def checked(parameters):
@@ -403,4 +474,33 @@ def measure(runner, v_park):
         time, entry, _ = _edge(runner, "rise_enabled_" + suffix, level, (1, 1), (0, 1))
         before, after = np.interp(window, time, entry)
         found["q_en_rise_" + suffix] = shared_charge(before, after, joined, found["c_out"], v_park)
+
+    # ---------------------------------------------------------------- precharge follower
+    names = ("pc_vos_lo", "pc_vos_mid", "pc_vos_hi")
+    runs = {"step": (level_mid, level_mid + FOLLOWER_STEP_V),
+            "up": (LEVEL_LOW_V, LEVEL_HIGH_V), "down": (LEVEL_HIGH_V, LEVEL_LOW_V)}
+    slopes = {}
+    for name, (first, second) in runs.items():
+        time, bus = _follower(runner, name, first, second)
+        if name == "step":
+            sweep = _plot(runner, "storage_follower_dc.raw")
+            found.update(zip(names, offsets(raw.trace(sweep, "entry3"), raw.trace(sweep, "bus"),
+                                            (LEVEL_LOW_V, level_mid, LEVEL_HIGH_V))))
+            tau, _ = step_response(time, bus, FOLLOWER_EDGE_S)
+            found["pc_gm"] = FOLLOWER_LOAD_F / tau
+        else:
+            _, slopes[name] = step_response(time, bus, FOLLOWER_EDGE_S)
+    swing = LEVEL_HIGH_V - LEVEL_LOW_V
+    found["pc_i_up"] = slew_limit(found["pc_gm"], swing, FOLLOWER_LOAD_F * slopes["up"])
+    found["pc_i_down"] = slew_limit(found["pc_gm"], swing, FOLLOWER_LOAD_F * slopes["down"])
     return checked(found)
+
+
+def _follower(runner, name, first, second):
+    """Bus of the follower run with the entry stepped from first to second."""
+    deck = "storage_follower_" + name
+    runner.run(deck, _body("storage_follower", first_v=first, second_v=second, load=FOLLOWER_LOAD_F,
+                           edge_time=FOLLOWER_EDGE_S))
+    plot = _plot(runner, "storage_follower.raw")
+    _alive(plot, "storage_follower")
+    return _vector(plot, "time"), raw.trace(plot, "bus")

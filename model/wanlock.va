@@ -6,12 +6,17 @@
 `include "disciplines.vams"
 
 module wanlock_model(sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, preset, ota_en,
+                     sense0, sense1, sense2, sense3, sense4, sense5, sense6, sense7, precharge,
                      pa_phase, pa_amp, residual, fb_amp, ctrl, bus,
                      held0, held1, held2, held3, held4, held5, held6, held7);
 
-    input  sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, preset, ota_en, pa_phase, pa_amp;
+    input  sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, preset, ota_en;
+    input  sense0, sense1, sense2, sense3, sense4, sense5, sense6, sense7, precharge;
+    input  pa_phase, pa_amp;
     output residual, fb_amp, ctrl, bus, held0, held1, held2, held3, held4, held5, held6, held7;
-    electrical sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, preset, ota_en, pa_phase, pa_amp;
+    electrical sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, preset, ota_en;
+    electrical sense0, sense1, sense2, sense3, sense4, sense5, sense6, sense7, precharge;
+    electrical pa_phase, pa_amp;
     electrical residual, fb_amp, ctrl, bus, held0, held1, held2, held3, held4, held5, held6, held7;
 
     // ------------------------------------------------------------------------
@@ -120,6 +125,14 @@ module wanlock_model(sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, preset, ota
     parameter real q_en_fall_mid = -2.292e-15;
     parameter real q_en_fall_hi  = -4.059e-15;
     parameter real q_pre_fall     = 0;
+
+    // precharge follower: bus driven to the sensed entry plus its offset
+    parameter real pc_vos_lo      = 0;
+    parameter real pc_vos_mid     = 0;
+    parameter real pc_vos_hi      = 0;
+    parameter real pc_gm          = 1e-4      from (0:inf);
+    parameter real pc_i_up        = 2e-5      from (0:inf);
+    parameter real pc_i_down      = 2e-5      from (0:inf);
     parameter real q_sel_rise_lo  = 0;
     parameter real q_sel_rise_mid = 0;
     parameter real q_sel_rise_hi  = 0;
@@ -148,6 +161,7 @@ module wanlock_model(sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, preset, ota
     real excess, current, factor;
     real enable, presetting, level, r_on, selected, v_joined, rising, extra, parked;
     real select[0:7], v_entry[0:7], conductance[0:7], channel[0:7];
+    real precharging, sensing, following, lead, v_sense[0:7];
     integer k, j, index;
     real knot[0:24], probe[0:8], mapped[0:8], position, t, p0, p1, p2, p3;
 
@@ -226,6 +240,16 @@ module wanlock_model(sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, preset, ota
         select[6] = 0.5 * (1 + tanh((V(sel6) - vdd / 2) / LOGIC_WIDTH));
         select[7] = 0.5 * (1 + tanh((V(sel7) - vdd / 2) / LOGIC_WIDTH));
         enable    = 0.5 * (1 + tanh((V(ota_en) - vdd / 2) / LOGIC_WIDTH));
+        precharging = 0.5 * (1 + tanh((V(precharge) - vdd / 2) / LOGIC_WIDTH));
+
+        v_sense[0] = V(sense0);
+        v_sense[1] = V(sense1);
+        v_sense[2] = V(sense2);
+        v_sense[3] = V(sense3);
+        v_sense[4] = V(sense4);
+        v_sense[5] = V(sense5);
+        v_sense[6] = V(sense6);
+        v_sense[7] = V(sense7);
 
         v_entry[0] = V(entry0);
         v_entry[1] = V(entry1);
@@ -306,6 +330,23 @@ module wanlock_model(sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, preset, ota
         I(bus) <+ ddt(q_pre_fall * presetting);
         I(preset_level) <+ c_vpre * ddt(V(preset_level))
                          - i_vpre * tanh((v_pre - V(preset_level)) / (r_vpre * i_vpre));
+
+        // ---------------------------------------------------------------- precharge follower
+        // One sense line is high at a time, so lead is the sensed entry plus
+        // the follower offset, less the bus. The drive is gm lead, limited
+        // to the slew current of each sign.
+        lead = 0;
+        sensing = 0;
+        for (k = 0; k < 8; k = k + 1) begin
+            sensing = 0.5 * (1 + tanh((v_sense[k] - vdd / 2) / LOGIC_WIDTH));
+            lead = lead + sensing * (v_entry[k] + three_point(clamp(v_entry[k], 0.15, 0.95), V_LO, vref, V_HI,
+                                                              pc_vos_lo, pc_vos_mid, pc_vos_hi) - V(bus));
+        end
+        if (lead >= 0)
+            following = pc_i_up * tanh(pc_gm * lead / pc_i_up);
+        else
+            following = pc_i_down * tanh(pc_gm * lead / pc_i_down);
+        I(bus) <+ -precharging * following;
 
         // ---------------------------------------------------------------- entries
         // switch of code k: conductance set by its select and the mean level,

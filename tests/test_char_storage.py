@@ -22,6 +22,8 @@ GOOD = {
     "q_sw_bus": -1.2e-15, "q_en_fall_lo": -0.5e-15, "q_en_fall_mid": -3e-15, "q_en_fall_hi": -4e-15,
     "q_sel_rise_lo": 1.1e-15, "q_sel_rise_mid": 0.4e-15, "q_sel_rise_hi": -0.8e-15,
     "q_en_rise_lo": 2.5e-15, "q_en_rise_mid": 3.1e-15, "q_en_rise_hi": 4.2e-15, "q_pre_fall": -11e-15,
+    "pc_vos_lo": -2e-3, "pc_vos_mid": 1e-3, "pc_vos_hi": 3e-3, "pc_gm": 1.2e-4, "pc_i_up": 2e-5,
+    "pc_i_down": 1.8e-5,
     "r_vpre": 6.4e3, "c_vpre": 9.8e-12, "i_vpre": 38e-6, "v_rest_entry": 0.036, "v_rest_bus": 0.066,
 }
 
@@ -214,6 +216,57 @@ def test_shared_charge_bad_input():
         char_storage.shared_charge(0.5, 0.52, 2.2e-12, -0.1e-12, 0.6)
 
 
+# ---------------------------------------------------------------- precharge follower
+def test_offsets_at_the_levels():
+    entry = np.linspace(0.25, 0.80, 23)
+    bus = entry + 0.004 * (entry - 0.525) / 0.225 + 0.001
+    found = char_storage.offsets(entry, bus, (0.30, 0.525, 0.75))
+    assert found == pytest.approx([-0.003, 0.001, 0.005], abs=1e-9)
+    swapped = char_storage.offsets(entry, 2 * entry - bus, (0.30, 0.525, 0.75))
+    assert swapped == pytest.approx([0.003, -0.001, -0.005], abs=1e-9)
+
+
+def test_offsets_reject_bad_sweeps():
+    entry = np.linspace(0.25, 0.80, 23)
+    with pytest.raises(ValueError):
+        char_storage.offsets(entry, entry, (0.20, 0.525))
+    with pytest.raises(ValueError):
+        char_storage.offsets(entry[::-1], entry, (0.30,))
+    with pytest.raises(ValueError):
+        char_storage.offsets(entry, entry[:-1], (0.30,))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_step_response_of_a_pole(sign):
+    time = np.linspace(0, 60e-9, 6001)
+    tau = 4e-9
+    values = 0.525 + sign * 0.01 * (time > 10e-9) * (1 - np.exp(-(time - 10e-9) / tau))
+    found, steepest = char_storage.step_response(time, values, 10e-9)
+    assert found == pytest.approx(tau, abs=0.02e-9)
+    assert steepest == pytest.approx(0.01 / tau, rel=0.03)
+
+
+def test_step_response_fails_without_a_step():
+    time = np.linspace(0, 60e-9, 601)
+    with pytest.raises(ValueError):
+        char_storage.step_response(time, np.full_like(time, 0.5), 10e-9)
+    with pytest.raises(ValueError):
+        char_storage.step_response(time, np.full_like(time, 0.5), 80e-9)
+    with pytest.raises(ValueError):
+        char_storage.step_response(time, np.full(600, 0.5), 10e-9)
+
+
+def test_slew_limit_known_answer():
+    # 20 uA through tanh(1e-4 * 0.45 / 20 uA) gives 19.6 uA
+    current = 20e-6 * np.tanh(1e-4 * 0.45 / 20e-6)
+    assert char_storage.slew_limit(1e-4, 0.45, current) == pytest.approx(20e-6, rel=1e-6)
+    assert char_storage.slew_limit(1e-4, 0.45, 44e-6) == pytest.approx(450e-6)
+    with pytest.raises(ValueError):
+        char_storage.slew_limit(1e-4, 0.45, -20e-6)
+    with pytest.raises(ValueError):
+        char_storage.slew_limit(float("nan"), 0.45, 20e-6)
+
+
 # ---------------------------------------------------------------- ranges
 def test_checked_passes_a_plausible_set():
     assert char_storage.checked(GOOD) == pytest.approx(GOOD)
@@ -277,7 +330,8 @@ def test_decks_probe_the_named_nodes():
     probes = {"storage_ac": ["xbias.ns", "i(vbus)", "i(vctrl)", "v(vpre)"],
               "storage_leak": ["fall3", "rise3", "xbias.ns"],
               "storage_edge": ["entry3", "ctrl_array", "xbias.ns", "sel_from", "en_to", "pre_from"],
-              "storage_cold": ["entry3", "ctrl_array", "xbias.ns", "xmpt", "v(vpre)"]}
+              "storage_cold": ["entry3", "ctrl_array", "xbias.ns", "xmpt", "v(vpre)"],
+              "storage_follower": ["entry3", "bus", "xbias.ns", "first_v", "load"]}
     for name, nodes in probes.items():
         body = char_storage._body(name, level_low=0.3, level_high=0.75)
         for node in nodes:

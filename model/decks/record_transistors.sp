@@ -9,14 +9,15 @@
 
 * ---------------------------------------------------------------- core and PA
 XW     vdd 0 loi_p loi_n loq_p loq_n ref_p ref_n fb out_p out_n
-+      0 0 0 sel3 0 0 0 sel7 preset ota_en wanlock
++      0 0 0 sel3 0 0 0 sel7 preset ota_en
++      0 0 0 sense3 0 0 0 sense7 precharge wanlock
 XPA    out_p out_n b0 b1 b2 step fb pa_model
 
-.save v(fb) v(ref_p) v(sel3) v(sel7) v(preset) v(ota_en) v(xw.xbias.ns) v(xw.ctrl)
+.save v(fb) v(ref_p) v(sel3) v(sel7) v(preset) v(ota_en) v(precharge) v(xw.xbias.ns) v(xw.ctrl)
 +     v(xw.ctrl_array) v(xw.entry3) v(xw.entry7) v(xw.pdp) v(xw.pdn)
 
 .control
 option klu
-tran 40p 1.45u
+tran 40p 1.69u
 write record_transistors.raw
 .endc

@@ -45,7 +45,8 @@ XSEQ   clk rst_n cal_start code_in0 code_in1 code_in2
 +      sense0 sense1 sense2 sense3 sense4 sense5 sense6 sense7 precharge stale
 +      sequencer_cosim
 XCODE  code0 code1 code2 0 pa_phase pa_amp pa_code
-NLOOP  sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 preset ota_en pa_phase pa_amp
+NLOOP  sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 preset ota_en
++      sense0 sense1 sense2 sense3 sense4 sense5 sense6 sense7 precharge pa_phase pa_amp
 +      residual fb_amp ctrl bus held0 held1 held2 held3 held4 held5 held6 held7 loop_model
 
 .control
