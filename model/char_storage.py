@@ -61,6 +61,7 @@ PLAUSIBLE = {
     "pc_gm":      (10e-6,    2e-3),
     "pc_i_up":    (1e-6,     1e-2),
     "pc_i_down":  (1e-6,     1e-2),
+    "q_pc_fall":  (-30e-15,  30e-15),
     "r_vpre":     (2e3,      20e3),
     "c_vpre":     (5e-12,    20e-12),
     "i_vpre":     (10e-6,    100e-6),
@@ -478,7 +479,8 @@ def measure(runner, v_park):
     # ---------------------------------------------------------------- precharge follower
     names = ("pc_vos_lo", "pc_vos_mid", "pc_vos_hi")
     runs = {"step": (level_mid, level_mid + FOLLOWER_STEP_V),
-            "up": (LEVEL_LOW_V, LEVEL_HIGH_V), "down": (LEVEL_HIGH_V, LEVEL_LOW_V)}
+            "up": (LEVEL_LOW_V, LEVEL_HIGH_V), "down": (LEVEL_HIGH_V, LEVEL_LOW_V),
+            "release": (level_mid, level_mid)}
     slopes = {}
     for name, (first, second) in runs.items():
         time, bus = _follower(runner, name, first, second)
@@ -488,6 +490,9 @@ def measure(runner, v_park):
                                             (LEVEL_LOW_V, level_mid, LEVEL_HIGH_V))))
             tau, _ = step_response(time, bus, FOLLOWER_EDGE_S)
             found["pc_gm"] = FOLLOWER_LOAD_F / tau
+        elif name == "release":
+            found["q_pc_fall"] = step_charge(time, bus, FOLLOWER_LOAD_F, FOLLOWER_EDGE_S,
+                                             FOLLOWER_EDGE_S + SETTLE_S)
         else:
             _, slopes[name] = step_response(time, bus, FOLLOWER_EDGE_S)
     swing = LEVEL_HIGH_V - LEVEL_LOW_V
@@ -497,10 +502,11 @@ def measure(runner, v_park):
 
 
 def _follower(runner, name, first, second):
-    """Bus of the follower run with the entry stepped from first to second."""
+    """Bus of the follower run with the entry stepped from first to second,
+    or, where both are equal, with PRECHARGE falling."""
     deck = "storage_follower_" + name
     runner.run(deck, _body("storage_follower", first_v=first, second_v=second, load=FOLLOWER_LOAD_F,
-                           edge_time=FOLLOWER_EDGE_S))
+                           edge_time=FOLLOWER_EDGE_S, hold=int(first != second)))
     plot = _plot(runner, "storage_follower.raw")
     _alive(plot, "storage_follower")
     return _vector(plot, "time"), raw.trace(plot, "bus")

@@ -133,6 +133,7 @@ module wanlock_model(sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, preset, ota
     parameter real pc_gm          = 1e-4      from (0:inf);
     parameter real pc_i_up        = 2e-5      from (0:inf);
     parameter real pc_i_down      = 2e-5      from (0:inf);
+    parameter real q_pc_fall      = 0;
     parameter real q_sel_rise_lo  = 0;
     parameter real q_sel_rise_mid = 0;
     parameter real q_sel_rise_hi  = 0;
@@ -334,7 +335,8 @@ module wanlock_model(sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, preset, ota
         // ---------------------------------------------------------------- precharge follower
         // One sense line is high at a time, so lead is the sensed entry plus
         // the follower offset, less the bus. The drive is gm lead, limited
-        // to the slew current of each sign.
+        // to the slew current of each sign. The drive switch leaves q_pc_fall
+        // on the bus as PRECHARGE falls.
         lead = 0;
         sensing = 0;
         for (k = 0; k < 8; k = k + 1) begin
@@ -346,7 +348,7 @@ module wanlock_model(sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, preset, ota
             following = pc_i_up * tanh(pc_gm * lead / pc_i_up);
         else
             following = pc_i_down * tanh(pc_gm * lead / pc_i_down);
-        I(bus) <+ -precharging * following;
+        I(bus) <+ -precharging * following + ddt(q_pc_fall * precharging);
 
         // ---------------------------------------------------------------- entries
         // switch of code k: conductance set by its select and the mean level,

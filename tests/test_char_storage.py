@@ -23,7 +23,7 @@ GOOD = {
     "q_sel_rise_lo": 1.1e-15, "q_sel_rise_mid": 0.4e-15, "q_sel_rise_hi": -0.8e-15,
     "q_en_rise_lo": 2.5e-15, "q_en_rise_mid": 3.1e-15, "q_en_rise_hi": 4.2e-15, "q_pre_fall": -11e-15,
     "pc_vos_lo": -2e-3, "pc_vos_mid": 1e-3, "pc_vos_hi": 3e-3, "pc_gm": 1.2e-4, "pc_i_up": 2e-5,
-    "pc_i_down": 1.8e-5,
+    "pc_i_down": 1.8e-5, "q_pc_fall": -0.8e-15,
     "r_vpre": 6.4e3, "c_vpre": 9.8e-12, "i_vpre": 38e-6, "v_rest_entry": 0.036, "v_rest_bus": 0.066,
 }
 
@@ -331,7 +331,7 @@ def test_decks_probe_the_named_nodes():
               "storage_leak": ["fall3", "rise3", "xbias.ns"],
               "storage_edge": ["entry3", "ctrl_array", "xbias.ns", "sel_from", "en_to", "pre_from"],
               "storage_cold": ["entry3", "ctrl_array", "xbias.ns", "xmpt", "v(vpre)"],
-              "storage_follower": ["entry3", "bus", "xbias.ns", "first_v", "load"]}
+              "storage_follower": ["entry3", "bus", "xbias.ns", "first_v", "load", "hold"]}
     for name, nodes in probes.items():
         body = char_storage._body(name, level_low=0.3, level_high=0.75)
         for node in nodes:

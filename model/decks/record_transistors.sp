@@ -17,7 +17,7 @@ XPA    out_p out_n b0 b1 b2 step fb pa_model
 +     v(xw.ctrl_array) v(xw.entry3) v(xw.entry7) v(xw.pdp) v(xw.pdn)
 
 .control
-option klu
-tran 40p 1.69u
+option klu reltol=2e-3 chgtol=1e-13
+tran 30p 1.69u
 write record_transistors.raw
 .endc

@@ -5,7 +5,8 @@
 * far above the follower's own output capacitance. Each run sweeps the
 * bus against the entry across the window, then steps the entry from
 * first_v to second_v: 10 mV at VREF for the time constant, the whole
-* window each way for the slew limits.
+* window each way for the slew limits. With hold at 0, PRECHARGE falls
+* instead and leaves the drive switch's charge on the floating load.
 
 * ---------------------------------------------------------------- supply and bias
 VDD    vdd 0 {vdd}
@@ -17,7 +18,7 @@ RCTRL  ctrl 0 1g
 
 * ---------------------------------------------------------------- sense and precharge high
 VSNS   sns_s 0 {vdd}
-VPCH   pch_s 0 {vdd}
+VPCH   pch_s 0 pwl(0 {vdd} {edge_time} {vdd} {edge_time+150p} {hold*vdd})
 RSNS   sns_s sense3    50
 RPCH   pch_s precharge 50
 
