@@ -20,6 +20,10 @@ LEAK_TIME_S = 1e-6
 LEAK_SKIP_S = 0.2e-6
 EDGE_TIME_S = 2e-9                     # select edges start here
 SETTLE_S = 30e-9
+FOLLOWER_LOAD_F = 500e-15              # bus load of the follower runs
+FOLLOWER_EDGE_S = 10e-9                # entry steps start here
+FOLLOWER_STEP_V = 0.01
+LINEAR_SHARE = 0.9                     # slew below this share of linear is a limit
 
 # ---------------------------------------------------------------- plausible ranges
 # Wide enough for every corner, narrow enough to catch a lost factor of 2
@@ -35,7 +39,7 @@ PLAUSIBLE = {
     "r_on_hi":    (50.0,     6e3),
     "r_pre":      (50.0,     6e3),
     "v_pre":      (0.45,     0.62),
-    "g_off":      (-1e-10,   1e-9),
+    "g_off":      (0.0,      1e-9),
     "g_junction": (1e-14,    1e-9),
     "q_sw_lo":    (-30e-15,  30e-15),
     "q_sw_mid":   (-30e-15,  30e-15),
@@ -44,6 +48,20 @@ PLAUSIBLE = {
     "q_en_fall_lo":  (-60e-15, 60e-15),
     "q_en_fall_mid": (-60e-15, 60e-15),
     "q_en_fall_hi":  (-60e-15, 60e-15),
+    "q_sel_rise_lo":  (-30e-15, 30e-15),
+    "q_sel_rise_mid": (-30e-15, 30e-15),
+    "q_sel_rise_hi":  (-30e-15, 30e-15),
+    "q_en_rise_lo":   (-60e-15, 60e-15),
+    "q_en_rise_mid":  (-60e-15, 60e-15),
+    "q_en_rise_hi":   (-60e-15, 60e-15),
+    "q_pre_fall": (-60e-15,  60e-15),
+    "pc_vos_lo":  (-30e-3,   30e-3),
+    "pc_vos_mid": (-30e-3,   30e-3),
+    "pc_vos_hi":  (-30e-3,   30e-3),
+    "pc_gm":      (10e-6,    2e-3),
+    "pc_i_up":    (1e-6,     1e-2),
+    "pc_i_down":  (1e-6,     1e-2),
+    "q_pc_fall":  (-30e-15,  30e-15),
     "r_vpre":     (2e3,      20e3),
     "c_vpre":     (5e-12,    20e-12),
     "i_vpre":     (10e-6,    100e-6),
@@ -160,7 +178,9 @@ def leak_terms(c_entry, first, second, rest):
 
     Each state is (v_entry, v_bus, dv_dt). The current out of the entry is
     -c_entry * dv_dt = g_off * (v_entry - v_bus) + g_junction * (v_entry - rest),
-    with rest the entry's level at rest. Returns (g_off, g_junction).
+    with rest the entry's level at rest. An off conductance that solves
+    negative is set to zero and the junction term alone is fitted to both
+    states by least squares. Returns (g_off, g_junction).
     """
     if not np.isfinite(c_entry) or c_entry <= 0:
         raise ValueError("entry capacitance must be positive")
@@ -174,6 +194,9 @@ def leak_terms(c_entry, first, second, rest):
         raise ValueError("the two states must differ in entry-to-bus voltage")
     leak = np.array([-c_entry * rate for _, _, rate in states])
     g_off, g_junction = np.linalg.solve(matrix, leak)
+    if g_off < 0:
+        g_off = 0.0
+        g_junction = float(np.dot(matrix[:, 1], leak) / np.dot(matrix[:, 1], matrix[:, 1]))
     return float(g_off), float(g_junction)
 
 
@@ -191,6 +214,81 @@ def step_charge(time, values, farad, before, after):
         raise ValueError("capacitance must be positive")
     change = np.interp(after, time, values) - np.interp(before, time, values)
     return float(farad * change)
+
+
+def shared_charge(before, after, farad, added, level):
+    """Charge an edge puts on a node of capacitance farad that the same edge
+    joins to a capacitance `added` standing at `level`: the charge beyond
+    plain sharing, (farad + added) * after - farad * before - added * level.
+    """
+    values = [float(value) for value in (before, after, farad, added, level)]
+    if not all(np.isfinite(values)):
+        raise ValueError("levels and capacitances must be finite")
+    if values[2] <= 0 or values[3] < 0:
+        raise ValueError("capacitances must be positive")
+    before, after, farad, added, level = values
+    return (farad + added) * after - farad * before - added * level
+
+
+def offsets(entry, bus, levels):
+    """Follower offset, bus less entry, at each level of a DC sweep."""
+    entry, bus = _trace_pair(entry, bus)
+    if np.any(np.diff(entry) <= 0):
+        raise ValueError("the entry sweep must rise")
+    levels = [float(level) for level in levels]
+    if any(not entry[0] <= level <= entry[-1] for level in levels):
+        raise ValueError("a level lies outside the sweep")
+    return [float(np.interp(level, entry, bus - entry)) for level in levels]
+
+
+def _trace_pair(first, second):
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.ndim != 1 or first.shape != second.shape or first.size < 3:
+        raise ValueError("traces are empty or garbled")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise ValueError("a trace holds a non-finite value")
+    return first, second
+
+
+def step_response(time, values, start):
+    """Time constant (to 63 %) and steepest slope of a step that starts at
+    `start`, with the first and last values as its ends. The slope is the
+    steepest over any 0.2 ns, so that single time points do not set it."""
+    time, values = _trace_pair(time, values)
+    if not time[0] < start < time[-1]:
+        raise ValueError("the step lies outside the record")
+    before = float(np.interp(start, time, values))
+    change = values[-1] - before
+    if change == 0:
+        raise ValueError("the record holds no step")
+    progress = (values - before) / change
+    reached = np.nonzero((time > start) & (progress >= 1 - np.exp(-1)))[0]
+    if reached.size == 0:
+        raise ValueError("the step never reaches 63 %")
+    grid = np.arange(start, time[-1], 0.2e-9)
+    sampled = np.interp(grid, time, values)
+    return float(time[reached[0]] - start), float(np.max(np.abs(np.diff(sampled))) / 0.2e-9)
+
+
+def slew_limit(gm, step, current, share=LINEAR_SHARE):
+    """Limit I of I tanh(gm x / I) that gives the steepest current read on
+    a full step, or a limit far above it where the follower stays linear."""
+    values = [float(value) for value in (gm, step, current)]
+    if not all(np.isfinite(values)) or min(values) <= 0:
+        raise ValueError("slew inputs must be positive and finite")
+    gm, step, current = values
+    linear = gm * step
+    if current >= share * linear:
+        return 10 * linear
+    low, high = current, 1e3 * current
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if middle * np.tanh(linear / middle) < current:
+            low = middle
+        else:
+            high = middle
+    return float(0.5 * (low + high))
 
 
 def checked(parameters):
@@ -278,18 +376,27 @@ def _admittances(runner):
     return found
 
 
-def _fall(runner, suffix, level, enabled):
-    """Entry 3 and bus across a select fall on the floating core."""
-    runner.run("storage_fall_" + suffix, _body("storage_fall", level=level, enabled=enabled,
-                                               edge_time=EDGE_TIME_S).replace(
-        "write storage_fall.raw", "write storage_fall_%s.raw" % suffix))
-    plot = _plot(runner, "storage_fall_%s.raw" % suffix)
-    _alive(plot, "storage_fall")
+def _edge(runner, suffix, level, select, enable, preset=(0, 0)):
+    """Entry 3 and bus across select, enable and preset edges on the
+    floating core.
+
+    select, enable and preset are (from, to) pairs of logic levels, 0 or 1.
+    """
+    name = "storage_edge_" + suffix
+    body = _body("storage_edge", level=level, sel_from=select[0], sel_to=select[1],
+                 en_from=enable[0], en_to=enable[1], pre_from=preset[0], pre_to=preset[1],
+                 edge_time=EDGE_TIME_S)
+    runner.run(name, body.replace("write storage_edge.raw", "write %s.raw" % name))
+    plot = _plot(runner, name + ".raw")
+    _alive(plot, "storage_edge")
     return _vector(plot, "time"), raw.trace(plot, "entry3"), raw.trace(plot, "ctrl_array")
 
 
-def measure(runner):
-    """Storage array and bus parameters at the runner's corner, SI units."""
+def measure(runner, v_park):
+    """Storage array and bus parameters at the runner's corner, SI units.
+
+    v_park is the OTA's parked branch level at zero drive.
+    """
     levels = {"level_low": LEVEL_LOW_V, "level_high": LEVEL_HIGH_V}
 
     # ---------------------------------------------------------------- admittances
@@ -326,21 +433,80 @@ def measure(runner):
     found["g_off"], found["g_junction"] = leak_terms(found["c_entry"], falling, rising,
                                                      found["v_rest_entry"])
 
-    # ---------------------------------------------------------------- switch charge
+    # ---------------------------------------------------------------- falling edges
     # The select falls with OTA_EN already low, so the bus and CTRL float as
     # in the core. Held by a source, the bus would take none of the charge
     # and the entry about five times its share.
     window = (EDGE_TIME_S, EDGE_TIME_S + SETTLE_S)
-    for suffix, level in (("lo", LEVEL_LOW_V), ("mid", level_mid), ("hi", LEVEL_HIGH_V)):
-        time, entry, bus = _fall(runner, suffix, level, enabled=0)
+    levels = (("lo", LEVEL_LOW_V), ("mid", level_mid), ("hi", LEVEL_HIGH_V))
+    floating = found["c_bus"] + found["c_ctrl"]
+    for suffix, level in levels:
+        time, entry, bus = _edge(runner, "fall_" + suffix, level, (1, 0), (0, 0))
         found["q_sw_" + suffix] = step_charge(time, entry, found["c_entry"], *window)
         if suffix == "mid":
-            found["q_sw_bus"] = step_charge(time, bus, found["c_bus"] + found["c_ctrl"], *window)
+            found["q_sw_bus"] = step_charge(time, bus, floating, *window)
 
     # OTA_EN falling with the select adds the OTA's own charge on the
     # floating CTRL, far less than it puts into a source that holds CTRL
-    for suffix, level in (("lo", LEVEL_LOW_V), ("mid", level_mid), ("hi", LEVEL_HIGH_V)):
-        time, _, bus = _fall(runner, "enabled_" + suffix, level, enabled=1)
-        found["q_en_fall_" + suffix] = (step_charge(time, bus, found["c_bus"] + found["c_ctrl"], *window)
-                                        - found["q_sw_bus"])
+    for suffix, level in levels:
+        time, _, bus = _edge(runner, "fall_enabled_" + suffix, level, (1, 0), (1, 0))
+        found["q_en_fall_" + suffix] = step_charge(time, bus, floating, *window) - found["q_sw_bus"]
+
+    # The preset switch has no dummy, so PRESET falling with its select drops
+    # the floating bus by tens of millivolts. Only the VPRE level matters.
+    time, _, bus = _edge(runner, "fall_preset", found["v_pre"], (1, 0), (0, 0), (1, 0))
+    found["q_pre_fall"] = step_charge(time, bus, floating, *window) - found["q_sw_bus"]
+
+    # ---------------------------------------------------------------- rising edges
+    # A rising select leaves entry and bus joined, so only their total
+    # charge is kept. The entry dummy releases its charge after the switch
+    # has joined the bus, and the bus dummy after the switch is on, so the
+    # total is not the falling edge's with its sign turned.
+    joined = found["c_entry"] + floating
+    for suffix, level in levels:
+        time, entry, _ = _edge(runner, "rise_" + suffix, level, (0, 1), (0, 0))
+        found["q_sel_rise_" + suffix] = step_charge(time, entry, joined, *window)
+
+    # OTA_EN rising on a selected entry joins the output branch, parked on
+    # the mirror node, to CTRL. The model shares the branch itself, so only
+    # the charge beyond that sharing is kept. The OTA rests here, so the
+    # branch stands at its zero-drive level.
+    for suffix, level in levels:
+        time, entry, _ = _edge(runner, "rise_enabled_" + suffix, level, (1, 1), (0, 1))
+        before, after = np.interp(window, time, entry)
+        found["q_en_rise_" + suffix] = shared_charge(before, after, joined, found["c_out"], v_park)
+
+    # ---------------------------------------------------------------- precharge follower
+    names = ("pc_vos_lo", "pc_vos_mid", "pc_vos_hi")
+    runs = {"step": (level_mid, level_mid + FOLLOWER_STEP_V),
+            "up": (LEVEL_LOW_V, LEVEL_HIGH_V), "down": (LEVEL_HIGH_V, LEVEL_LOW_V),
+            "release": (level_mid, level_mid)}
+    slopes = {}
+    for name, (first, second) in runs.items():
+        time, bus = _follower(runner, name, first, second)
+        if name == "step":
+            sweep = _plot(runner, "storage_follower_dc.raw")
+            found.update(zip(names, offsets(raw.trace(sweep, "entry3"), raw.trace(sweep, "bus"),
+                                            (LEVEL_LOW_V, level_mid, LEVEL_HIGH_V))))
+            tau, _ = step_response(time, bus, FOLLOWER_EDGE_S)
+            found["pc_gm"] = FOLLOWER_LOAD_F / tau
+        elif name == "release":
+            found["q_pc_fall"] = step_charge(time, bus, FOLLOWER_LOAD_F, FOLLOWER_EDGE_S,
+                                             FOLLOWER_EDGE_S + SETTLE_S)
+        else:
+            _, slopes[name] = step_response(time, bus, FOLLOWER_EDGE_S)
+    swing = LEVEL_HIGH_V - LEVEL_LOW_V
+    found["pc_i_up"] = slew_limit(found["pc_gm"], swing, FOLLOWER_LOAD_F * slopes["up"])
+    found["pc_i_down"] = slew_limit(found["pc_gm"], swing, FOLLOWER_LOAD_F * slopes["down"])
     return checked(found)
+
+
+def _follower(runner, name, first, second):
+    """Bus of the follower run with the entry stepped from first to second,
+    or, where both are equal, with PRECHARGE falling."""
+    deck = "storage_follower_" + name
+    runner.run(deck, _body("storage_follower", first_v=first, second_v=second, load=FOLLOWER_LOAD_F,
+                           edge_time=FOLLOWER_EDGE_S, hold=int(first != second)))
+    plot = _plot(runner, "storage_follower.raw")
+    _alive(plot, "storage_follower")
+    return _vector(plot, "time"), raw.trace(plot, "bus")

@@ -1,9 +1,11 @@
 * ----------------------------------------------------------------------------
-* storage_fall.sp  Switch charge of entry 3 as its select falls
+* storage_edge.sp  Select and enable edge charges on the floating core
 * ----------------------------------------------------------------------------
 * The core as the top level wires it, the bus and CTRL floating as they do
-* at every select fall. With enabled at 1, OTA_EN falls with the select, as
-* the sequencer drives them. 100 MOhm only defines the nodes at DC.
+* at every select and enable edge. SEL3 moves from sel_from to sel_to,
+* OTA_EN from en_from to en_to and PRESET from pre_from to pre_to at
+* edge_time, each as a fraction of VDD.
+* 100 MOhm only defines the nodes at DC.
 .include ROOT/benches/pa_model.spice
 .include ROOT/cells/wire_loads.spice
 
@@ -27,9 +29,9 @@ RLOQP  loq_p 0 50
 RLOQN  loq_n 0 50
 
 * ---------------------------------------------------------------- logic through 50 ohm
-VSEL3P sel3_s   0 pwl(0 {vdd} {edge_time} {vdd} {edge_time+150p} 0)
-VPRE   preset_s 0 0
-VEN    en_s     0 pwl(0 {enabled*vdd} {edge_time} {enabled*vdd} {edge_time+150p} 0)
+VSEL3P sel3_s   0 pwl(0 {sel_from*vdd} {edge_time} {sel_from*vdd} {edge_time+150p} {sel_to*vdd})
+VPRE   preset_s 0 pwl(0 {pre_from*vdd} {edge_time} {pre_from*vdd} {edge_time+150p} {pre_to*vdd})
+VEN    en_s     0 pwl(0 {en_from*vdd} {edge_time} {en_from*vdd} {edge_time+150p} {en_to*vdd})
 RSEL3  sel3_s   sel3   50
 RPRE   preset_s preset 50
 REN    en_s     en_in  50
@@ -47,6 +49,8 @@ XOTA   pdp pdn ctrl ota_en ibota vdd 0 ota
 XENB   en_in 0 0 vdd vdd ota_en sky130_fd_sc_hd__buf_2
 XARR   ctrl_array vpre sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 preset vdd 0
 +      entry0 entry1 entry2 entry3 entry4 entry5 entry6 entry7 storage_array
+XPRE   entry0 entry1 entry2 entry3 entry4 entry5 entry6 entry7
++      0 0 0 0 0 0 0 0 0 ctrl_array ibota vdd 0 precharge
 XFILT  ctrl ctrl_array 0 sky130_fd_pr__res_high_po W=1 L=25
 XPS    loi_p loi_n loq_p loq_n ctrl vref vlob ibps psp psn vdd 0 phase_shifter
 XCML   psp psn out_p out_n ibcml vdd 0 cml_buffer
@@ -54,6 +58,7 @@ XPA    out_p out_n 0 0 0 0 pa_fb pa_model
 RPA    pa_fb 0 1meg
 XWIRE  ctrl vref vcm vlob pdp pdn psp psn out_p out_n fb ref_p ref_n
 +      loi_p loi_n loq_p loq_n ota_en wire_loads
+XSENSE entry0 entry1 entry2 entry3 entry4 entry5 entry6 entry7 sense_lines
 
 * ---------------------------------------------------------------- bus and entry at the level
 VHOLD  hold 0 {level}
@@ -68,5 +73,5 @@ RHB    hold ctrl_array 100meg
 
 .control
 run
-write storage_fall.raw
+write storage_edge.raw
 .endc
