@@ -43,11 +43,12 @@ RE3    e3_s entry3 {1 + (1 - stepping) * 1e12}
 
 * ---------------------------------------------------------------- follower, array and next stages as in the core
 XPRE   entry0 entry1 entry2 entry3 entry4 entry5 entry6 entry7
-+      sense0 0 0 sense3 0 0 0 sense7 precharge bus ibota vdd 0 precharge
++      sense0 0 0 sense3 0 0 0 sense7 precharge ctrl ibota vdd 0 precharge
 XARR   bus vpre sel0 0 0 0 0 0 0 sel7 0 vdd 0
 +      entry0 entry1 entry2 entry3 entry4 entry5 entry6 entry7 storage_array
 XOTA   vcm vcm ctrl 0 ibota vdd 0 ota
 XFILT  ctrl bus 0 sky130_fd_pr__res_high_po W=1 L=25
+XCSM   ctrl 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 XPS    loip loin loqp loqn ctrl vref vlob ibps psp psn vdd 0 phase_shifter
 RLOIP  loip 0 50
 RLOIN  loin 0 50
@@ -66,11 +67,11 @@ save v(bus) v(ctrl) v(entry0) v(entry3) v(entry7) v(xbias.ns)
 alterparam level = 0.30
 reset
 tran 0.1n 300n
-write precharge_step_low.raw v(bus) v(xbias.ns)
+write precharge_step_low.raw v(ctrl) v(xbias.ns)
 alterparam level = 0.75
 reset
 tran 0.1n 300n
-write precharge_step_high.raw v(bus) v(xbias.ns)
+write precharge_step_high.raw v(ctrl) v(xbias.ns)
 
 * entry 7 after entry 0, across the whole window each way
 alterparam stepping = 0

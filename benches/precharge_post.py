@@ -39,9 +39,9 @@ def stability(folder):
     up, down, end = STEP_EDGES
     for level in ("low", "high"):
         plot = plot_of(folder, "step_" + level)
-        time, bus = raw.trace(plot, "time"), raw.trace(plot, "bus")
+        time, ctrl = raw.trace(plot, "time"), raw.trace(plot, "ctrl")
         for name, edge, next_edge in (("up", up, down), ("down", down, end)):
-            _, percent = follower_post.overshoot(time, bus, edge, next_edge)
+            _, percent = follower_post.overshoot(time, ctrl, edge, next_edge)
             print("overshoot_%s_%s_pct = %.4g" % (level, name, percent))
             worst = max(worst, percent)
     return worst

@@ -18,11 +18,13 @@ XARR   ctrl_array vpre SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 PRESET VDD VSS
 +      entry0 entry1 entry2 entry3 entry4 entry5 entry6 entry7 storage_array
 
 * ---------------------------------------------------------------- bus precharge
-* Drives the bus to the next entry's level while every select is open, so
-* the select shares nothing of the previous code's correction into it.
+* Drives CTRL, and the bus behind the loop filter, to the next entry's level
+* while every select is open, so the select shares nothing of the previous
+* code's correction into it. It drives the shifter's side so that the phase
+* follows at the follower's own speed.
 XPRE   entry0 entry1 entry2 entry3 entry4 entry5 entry6 entry7
 +      SENSE0 SENSE1 SENSE2 SENSE3 SENSE4 SENSE5 SENSE6 SENSE7 PRECHARGE
-+      ctrl_array ibota VDD VSS precharge
++      ctrl ibota VDD VSS precharge
 
 * ---------------------------------------------------------------- loop filter
 * The shifter and the OTA sit on one side of this resistor and the selected
