@@ -39,9 +39,9 @@ XSS7  ENTRY7 GS7 SENSE VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.12 AS=
 * ----------------------------------------------------------------------------
 XMB   PBIAS IBN   VSS VSS sky130_fd_pr__nfet_01v8     W=20 L=4 AD=5.8  AS=5.8  PD=40.58 PS=40.58 $ twice the OTA's 10 uA diode
 XMPD  PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8     W=20 L=2 AD=5.8  AS=5.8  PD=40.58 PS=40.58 $ 20 uA diode
-XMT   TAIL  PBIAS VDD VDD sky130_fd_pr__pfet_01v8     W=20 L=2 AD=5.8  AS=5.8  PD=40.58 PS=40.58 $ 20 uA tail, a full-window precharge in 12 ns
-XMPB  VCN   PBIAS VDD VDD sky130_fd_pr__pfet_01v8     W=5  L=2 AD=1.45 AS=1.45 PD=10.58 PS=10.58 $ 5 uA into the cascode bias
-XMCB  VCN   VCN   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2  L=2 AD=0.58 AS=0.58 PD=4.58  PS=4.58  $ cascode gates one overdrive above the cascodes' own
+XMT   TAIL  PBIAS VDD VDD sky130_fd_pr__pfet_01v8     W=40 L=2 AD=11.6 AS=11.6 PD=80.58 PS=80.58 $ 40 uA tail, CTRL within 1 deg in about 15 ns
+XMPB  VCN   PBIAS VDD VDD sky130_fd_pr__pfet_01v8     W=10 L=2 AD=2.9  AS=2.9  PD=20.58 PS=20.58 $ 10 uA into the cascode bias
+XMCB  VCN   VCN   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4  L=2 AD=1.16 AS=1.16 PD=8.58  PS=8.58  $ cascode gates one overdrive above the cascodes' own
 
 * ----------------------------------------------------------------------------
 * Follower
@@ -54,10 +54,10 @@ XMCB  VCN   VCN   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2  L=2 AD=0.58 AS=0.58 P
 * does not, and that difference set the precharge error.
 XMI1  MIRROR SENSE  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=24 L=2   AD=6.96 AS=6.96 PD=48.58 PS=48.58 $ weak inversion for speed, 2.2 mV pair sigma
 XMI2  OUT    OUT    TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=24 L=2   AD=6.96 AS=6.96 PD=48.58 PS=48.58 $ weak inversion for speed, 2.2 mV pair sigma
-XMC1  MIRROR VCN    DIODE VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 AD=4.64 AS=4.64 PD=32.58 PS=32.58 $ output reaches 0.25 V at slow
-XMC2  OUT    VCN    SINK  VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 AD=4.64 AS=4.64 PD=32.58 PS=32.58 $ output reaches 0.25 V at slow
-XMN1  DIODE  MIRROR VSS   VSS sky130_fd_pr__nfet_01v8_lvt W=8  L=1   AD=2.32 AS=2.32 PD=16.58 PS=16.58 $ small gates keep the mirror pole above the unity gain
-XMN2  SINK   MIRROR VSS   VSS sky130_fd_pr__nfet_01v8_lvt W=8  L=1   AD=2.32 AS=2.32 PD=16.58 PS=16.58 $ small gates keep the mirror pole above the unity gain
+XMC1  MIRROR VCN    DIODE VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=0.5 AD=9.28 AS=9.28 PD=64.58 PS=64.58 $ output reaches 0.25 V at slow
+XMC2  OUT    VCN    SINK  VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=0.5 AD=9.28 AS=9.28 PD=64.58 PS=64.58 $ output reaches 0.25 V at slow
+XMN1  DIODE  MIRROR VSS   VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1   AD=4.64 AS=4.64 PD=32.58 PS=32.58 $ small gates keep the mirror pole above the unity gain
+XMN2  SINK   MIRROR VSS   VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1   AD=4.64 AS=4.64 PD=32.58 PS=32.58 $ small gates keep the mirror pole above the unity gain
 
 * ----------------------------------------------------------------------------
 * Drive switch
