@@ -13,7 +13,10 @@ project. The last column names the test or run of
 this project that covers the finding. A second set of cases, found later by
 reading the plan and the specification, follows as S1 to S4. R11 to R15 come
 from the review of the drawn core, and D1 to D5 are findings of that work
-which changed the architecture. The figures in D1 to D5 come from runs of this
+which changed the architecture. H1 to H4 come from runs of the landed design
+on cases its own benches did not hold (the worst code history, mismatch of
+the whole loop, a wider PA), and R16 to R20 from the review of the plan that
+answered them. The figures in D1 to D5 come from runs of this
 project, and the design note on each names its bench, its corner and whether
 the OTA and the storage array were extracted.
 

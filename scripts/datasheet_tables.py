@@ -10,6 +10,9 @@ CORNERS = ("tt", "slow", "fast")
 PARAMETER = re.compile(r"^param_(\w+) = (\S+)$")
 POINT = re.compile(r"^\s+record (\w+)\s+at\s+(\S+) ns\s+transistors\s+(\S+)\s+model\s+(\S+) deg$")
 FIGURE = re.compile(r"^(residual_max_deg|agreement_deg) = (\S+)$")
+POINTS = ("tau", "dwell", "held_3", "revisit", "held_7")
+MODEL_WINDOWS = re.compile(r"^\s+model code (\d)\s+fb\s+\S+ mV\s+(.*)$")
+LOOP_WINDOW = re.compile(r"^\s+code (\d) (lock|held|revisit)\s+(\S+) deg$")
 
 # unit and scale of each parameter in the table
 UNITS = {
@@ -43,9 +46,31 @@ def read_log(path):
             elif FIGURE.match(line):
                 name, value = FIGURE.match(line).groups()
                 figures[name] = float(value)
-    if not parameters or len(points) != 4 or len(figures) != 2:
+    if not parameters or sorted(points) != sorted(POINTS) or len(figures) != 2:
         raise SystemExit("datasheet_tables: %s lacks parameters, points or figures" % path)
     return parameters, points, figures
+
+
+def held_windows(model_log, loop_log):
+    """Held windows of each code in the loop sequence, model and transistors, in visit order."""
+    model, transistors = {}, {}
+    for path, pattern, found in ((model_log, MODEL_WINDOWS, model), (loop_log, LOOP_WINDOW, transistors)):
+        if not os.path.isfile(path):
+            raise SystemExit("datasheet_tables: missing %s" % path)
+        with open(path) as handle:
+            for line in handle:
+                match = pattern.match(line.rstrip("\n"))
+                if not match:
+                    continue
+                code = int(match.group(1))
+                if pattern is MODEL_WINDOWS:
+                    words = match.group(2).split()
+                    found[code] = [float(value) for label, value in zip(words[::2], words[1::2]) if label == "held"]
+                elif match.group(2) == "held":
+                    found.setdefault(code, []).append(float(match.group(3)))
+    if not transistors or sorted(model) != list(range(8)):
+        raise SystemExit("datasheet_tables: %s or %s lacks its windows" % (model_log, loop_log))
+    return model, transistors
 
 
 def main():
@@ -70,10 +95,23 @@ def main():
     print("| Corner | Point | Time (ns) | Transistors (deg) | Model (deg) | Difference (deg) |")
     print("|---|---|---|---|---|---|")
     for corner in CORNERS:
-        for name in ("tau", "dwell", "held", "revisit"):
+        for name in POINTS:
             end, transistors, model = logs[corner][1][name]
             print("| %s | %s | %.1f | %+.3f | %+.3f | %.3f |"
                   % (corner, name, end, transistors, model, abs(model - transistors)))
+    print()
+
+    print("| Corner | Code | Transistors (deg) | Model (deg) |")
+    print("|---|---|---|---|")
+    for corner in CORNERS:
+        model, transistors = held_windows(os.path.join(arguments.runs, "model", corner, "command.log"),
+                                          os.path.join(arguments.runs, "loop", corner, "post.log"))
+        for code in sorted(transistors):
+            if len(model.get(code, [])) != len(transistors[code]):
+                raise SystemExit("datasheet_tables: code %d has %d held windows on the model and %d on the transistors"
+                                 % (code, len(model.get(code, [])), len(transistors[code])))
+            print("| %s | %d | %s | %s |" % (corner, code, ", ".join("%+.3f" % value for value in transistors[code]),
+                                           ", ".join("%+.3f" % value for value in model[code])))
     print()
 
     print("| Corner | model.residual_max_deg | model.agreement_deg |")

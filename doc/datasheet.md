@@ -17,8 +17,9 @@ The loop's signal path is shown below.
                   ^ CTRL                                                   |
                   |  8 kOhm                                                v
  storage_array <--+-- ota <-- phase_detector <-- REF_P/N (reference LO) <--+
-   ^ SEL[7:0], PRESET  ^ OTA_EN
-   +------------ sequencer (rtl/sequencer.sv) --> CODE[2:0] to the PA
+   |  ENTRY[7:0]   ^ precharge (drives CTRL at a code change)
+   ^ SEL[7:0], PRESET, SENSE[7:0], PRECHARGE, OTA_EN
+   +------------ sequencer (rtl/sequencer.sv) --> CODE[2:0] to the PA, STALE
 ```
 
 Each block is one file, listed in the table below.
@@ -67,6 +68,12 @@ The IP is specified over the conditions below. Every figure in this datasheet co
 | fast | ff | 1.98 V | 85 C | low |
 
 The carrier is 0.9 GHz. The bench PA has a code-dependent phase (-20 deg at code 0 to 0 deg at code 7) and amplitude (60 mV times the code plus one), a 200 fF input per side and a 50 ohm feedback path, as benches/pa_model.spice defines it. The reference LO phase is set once, at the typical corner, and the loop locks where FB lags REF_P by 90 degrees.
+
+The IP supports any PA whose per-code corrections lie within plus and minus 45 deg of the shifter's centre and whose codes differ by up to 40 deg from one another, which covers the 30 deg span of initial distortion of the seed design ("A Self-Calibration SCPA With Storage Capacitor Array Supporting 64-/256-/1024-QAM", section III.E). The specification rows are taken on the bench PA. A second bench case, the wide PA, has the same amplitudes and the phases below, 40 deg from code 0 to code 7.
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| wide PA phase (deg) | -30 | -21 | -13 | -6 | 0 | 4 | 7 | 10 |
 
 ## 5. Electrical characteristics
 
