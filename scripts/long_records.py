@@ -32,7 +32,8 @@ RCAL   cal_s cal_start 50
 """
 
 MODEL = """XCODE  code0 code1 code2 0 pa_phase pa_amp pa_code
-NLOOP  sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 preset ota_en pa_phase pa_amp
+NLOOP  sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 preset ota_en
++      sense0 sense1 sense2 sense3 sense4 sense5 sense6 sense7 precharge pa_phase pa_amp
 +      residual fb_amp ctrl bus held0 held1 held2 held3 held4 held5 held6 held7 loop_model
 """
 
@@ -104,10 +105,16 @@ write random_codes.raw v(residual) v(fb_amp) v(sel0) v(sel1) v(sel2) v(sel3) v(s
 
 # ---------------------------------------------------------------- hold with refresh off
 def calibration_schedule(supply):
-    """Preset and lock of every code at the sequencer's timing, then every select low."""
+    """Preset and lock of every code at the sequencer's timing, then every line low.
+
+    Each lock starts with a break cycle, senses its entry and precharges CTRL
+    for two cycles while CODE moves, releases for one, closes the select and
+    raises OTA_EN two cycles later for the 20-cycle dwell.
+    """
     time = 45e-9
     selects = {code: [(0.0, 0.0)] for code in range(8)}
-    preset, enable, code_bits = [(0.0, 0.0)], [(0.0, 0.0)], []
+    senses = {code: [(0.0, 0.0)] for code in range(8)}
+    preset, enable, precharge, code_bits = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)], []
 
     def pulse(points, start, stop):
         points += [(start, 0.0), (start + EDGE, supply), (stop, supply), (stop + EDGE, 0.0)]
@@ -117,23 +124,29 @@ def calibration_schedule(supply):
         pulse(preset, time, time + 3 * PERIOD)
         time += 4 * PERIOD
     lock_ends = {}
+    time -= PERIOD
     for code in range(7, -1, -1):
-        code_bits.append((time, code))
-        pulse(selects[code], time, time + 22 * PERIOD)
-        pulse(enable, time + 2 * PERIOD, time + 22 * PERIOD)
-        lock_ends[code] = time + 22 * PERIOD
-        time += 23 * PERIOD
-    return selects, preset, enable, code_bits, lock_ends, time
+        charge = time + PERIOD
+        code_bits.append((charge, code))
+        pulse(senses[code], charge, charge + 2 * PERIOD)
+        pulse(precharge, charge, charge + 2 * PERIOD)
+        pulse(selects[code], charge + 3 * PERIOD, charge + 25 * PERIOD)
+        pulse(enable, charge + 5 * PERIOD, charge + 25 * PERIOD)
+        lock_ends[code] = charge + 25 * PERIOD
+        time = lock_ends[code]
+    return selects, senses, preset, precharge, enable, code_bits, lock_ends, time
 
 
 def hold(runner, card, supply):
-    selects, preset, enable, code_bits, lock_ends, end = calibration_schedule(supply)
+    selects, senses, preset, precharge, enable, code_bits, lock_ends, end = calibration_schedule(supply)
     stop = end + HOLD_TIME
     changes = [(0.0, 7)] + code_bits
     body = card + ".include ROOT/benches/pa_model.spice\n" + MODEL
     for code in range(8):
         body += pwl("VSEL%d" % code, "sel%d" % code, selects[code])
+        body += pwl("VSNS%d" % code, "sense%d" % code, senses[code])
     body += pwl("VPRE", "preset", preset) + pwl("VEN", "ota_en", enable)
+    body += pwl("VPCH", "precharge", precharge)
     for bit in range(3):
         body += pwl("VB%d" % bit, "code%d" % bit, steps(changes, supply, bit))
     body += """.control
