@@ -24,12 +24,14 @@ FOLLOWER_LOAD_F = 500e-15              # bus load of the follower runs
 FOLLOWER_EDGE_S = 10e-9                # entry steps start here
 FOLLOWER_STEP_V = 0.01
 LINEAR_SHARE = 0.9                     # slew below this share of linear is a limit
+SENSE_EDGE_S = 20e-9                   # first sense of the cold follower
+SENSE_AFTER_S = 75e-9                  # after the sense and its release
 
 # ---------------------------------------------------------------- plausible ranges
 # Wide enough for every corner, narrow enough to catch a lost factor of 2
 # in the capacitances, a swapped port or a dead switch.
 PLAUSIBLE = {
-    "c_ctrl":     (10e-15,   250e-15),
+    "c_ctrl":     (150e-15,  500e-15),
     "c_out":      (10e-15,   250e-15),
     "c_bus":      (120e-15,  300e-15),
     "r_filt":     (6e3,      11e3),
@@ -62,6 +64,7 @@ PLAUSIBLE = {
     "pc_i_up":    (1e-6,     1e-2),
     "pc_i_down":  (1e-6,     1e-2),
     "q_pc_fall":  (-30e-15,  30e-15),
+    "q_sense_cold": (-150e-15, 150e-15),
     "r_vpre":     (2e3,      20e3),
     "c_vpre":     (5e-12,    20e-12),
     "i_vpre":     (10e-6,    100e-6),
@@ -498,6 +501,19 @@ def measure(runner, v_park):
     swing = LEVEL_HIGH_V - LEVEL_LOW_V
     found["pc_i_up"] = slew_limit(found["pc_gm"], swing, FOLLOWER_LOAD_F * slopes["up"])
     found["pc_i_down"] = slew_limit(found["pc_gm"], swing, FOLLOWER_LOAD_F * slopes["down"])
+
+    # ---------------------------------------------------------------- first sense
+    # The follower rests with its input at the entries' rest level, below the
+    # range its output can follow, so the first sense after power-up takes
+    # tens of femtocoulombs from the entry. Every whole-loop run meets it at
+    # the preset level.
+    runner.run("storage_sense", _body("storage_sense", level=found["v_pre"], rest=found["v_rest_entry"],
+                                      entry=found["c_entry"], load=FOLLOWER_LOAD_F,
+                                      edge_time=SENSE_EDGE_S))
+    plot = _plot(runner, "storage_sense.raw")
+    _alive(plot, "storage_sense")
+    found["q_sense_cold"] = step_charge(_vector(plot, "time"), raw.trace(plot, "entry3"), found["c_entry"],
+                                        SENSE_EDGE_S - 1e-9, SENSE_AFTER_S)
     return checked(found)
 
 

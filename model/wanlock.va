@@ -28,9 +28,10 @@ module wanlock_model(sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, preset, ota
     // behind the shifter, buffer and PA tank, preset_level the VPRE node,
     // ota_out the OTA output branch, select_lag and enable_lag the
     // select sum and OTA_EN behind EDGE_TAU, which time the rising-edge
-    // charges.
+    // charges, and primed the follower's state, 0 before its first sense
+    // and 1 after it.
     electrical entry0, entry1, entry2, entry3, entry4, entry5, entry6, entry7;
-    electrical detected, drive, path, preset_level, ota_out, select_lag, enable_lag;
+    electrical detected, drive, path, preset_level, ota_out, select_lag, enable_lag, primed;
 
     // ------------------------------------------------------------------------
     // Parameters
@@ -134,6 +135,7 @@ module wanlock_model(sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, preset, ota
     parameter real pc_i_up        = 2e-5      from (0:inf);
     parameter real pc_i_down      = 2e-5      from (0:inf);
     parameter real q_pc_fall      = 0;
+    parameter real q_sense_cold   = 0;
     parameter real q_sel_rise_lo  = 0;
     parameter real q_sel_rise_mid = 0;
     parameter real q_sel_rise_hi  = 0;
@@ -157,12 +159,14 @@ module wanlock_model(sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, preset, ota
     localparam real REST_CONDUCTANCE = 1e-12;
     localparam real BRANCH_R     = 1e3;
     localparam real EDGE_TAU     = 2e-9;
+    localparam real PRIME_TAU    = 5e-9;
+    localparam real PRIME_LEAK   = 1e-9;
 
     real x, shift, amplitude, gain, null_deg, target;
     real excess, current, factor;
     real enable, presetting, level, r_on, selected, v_joined, rising, extra, parked;
     real select[0:7], v_entry[0:7], conductance[0:7], channel[0:7];
-    real precharging, sensing, following, lead, v_sense[0:7];
+    real precharging, sensing, following, lead, v_sense[0:7], sensed[0:7], priming;
     integer k, j, index;
     real knot[0:24], probe[0:8], mapped[0:8], position, t, p0, p1, p2, p3;
 
@@ -334,21 +338,39 @@ module wanlock_model(sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, preset, ota
 
         // ---------------------------------------------------------------- precharge follower
         // One sense line is high at a time, so lead is the sensed entry plus
-        // the follower offset, less the bus. The drive is gm lead, limited
-        // to the slew current of each sign. The drive switch leaves q_pc_fall
-        // on the bus as PRECHARGE falls.
+        // the follower offset, less CTRL. The drive is gm lead, limited to
+        // the slew current of each sign, into CTRL, the shifter's side of
+        // the filter. The drive switch leaves q_pc_fall on CTRL as PRECHARGE
+        // falls.
         lead = 0;
         sensing = 0;
         for (k = 0; k < 8; k = k + 1) begin
-            sensing = 0.5 * (1 + tanh((v_sense[k] - vdd / 2) / LOGIC_WIDTH));
-            lead = lead + sensing * (v_entry[k] + three_point(clamp(v_entry[k], 0.15, 0.95), V_LO, vref, V_HI,
-                                                              pc_vos_lo, pc_vos_mid, pc_vos_hi) - V(bus));
+            sensed[k] = 0.5 * (1 + tanh((v_sense[k] - vdd / 2) / LOGIC_WIDTH));
+            sensing = sensing + sensed[k];
+            lead = lead + sensed[k] * (v_entry[k] + three_point(clamp(v_entry[k], 0.15, 0.95), V_LO, vref, V_HI,
+                                                              pc_vos_lo, pc_vos_mid, pc_vos_hi) - V(ctrl));
         end
         if (lead >= 0)
             following = pc_i_up * tanh(pc_gm * lead / pc_i_up);
         else
             following = pc_i_down * tanh(pc_gm * lead / pc_i_down);
-        I(bus) <+ -precharging * following + ddt(q_pc_fall * precharging);
+        I(ctrl) <+ -precharging * following + ddt(q_pc_fall * precharging);
+
+        // The follower's input stage rests below its output range until it
+        // first senses an entry, and that first sense takes q_sense_cold
+        // from the entry. Later senses find it at a level it follows, and
+        // take almost nothing. The rate is written out, not taken from
+        // ddt(), so that it can scale the entry currents.
+        priming = sensing * (1 - V(primed)) / PRIME_TAU;
+        I(primed) <+ ddt(V(primed)) - priming + PRIME_LEAK * V(primed);
+        I(entry0) <+ -sensed[0] / max(sensing, 1e-6) * q_sense_cold * priming;
+        I(entry1) <+ -sensed[1] / max(sensing, 1e-6) * q_sense_cold * priming;
+        I(entry2) <+ -sensed[2] / max(sensing, 1e-6) * q_sense_cold * priming;
+        I(entry3) <+ -sensed[3] / max(sensing, 1e-6) * q_sense_cold * priming;
+        I(entry4) <+ -sensed[4] / max(sensing, 1e-6) * q_sense_cold * priming;
+        I(entry5) <+ -sensed[5] / max(sensing, 1e-6) * q_sense_cold * priming;
+        I(entry6) <+ -sensed[6] / max(sensing, 1e-6) * q_sense_cold * priming;
+        I(entry7) <+ -sensed[7] / max(sensing, 1e-6) * q_sense_cold * priming;
 
         // ---------------------------------------------------------------- entries
         // switch of code k: conductance set by its select and the mean level,

@@ -15,7 +15,7 @@ FREQUENCY = np.logspace(5, 9, 41)
 OMEGA = 2 * np.pi * FREQUENCY
 
 GOOD = {
-    "c_ctrl": 36e-15, "c_out": 92e-15, "c_bus": 182e-15, "r_filt": 8.5e3, "c_entry": 2.06e-12,
+    "c_ctrl": 240e-15, "c_out": 92e-15, "c_bus": 182e-15, "r_filt": 8.5e3, "c_entry": 2.06e-12,
     "r_on_lo": 261.0, "r_on_mid": 368.0, "r_on_hi": 685.0, "r_pre": 373.0, "v_pre": 0.532,
     "g_off": 1.5e-12, "g_junction": 3.1e-12,
     "q_sw_lo": -1.8e-15, "q_sw_mid": 0.7e-15, "q_sw_hi": 1.9e-15,
@@ -23,7 +23,7 @@ GOOD = {
     "q_sel_rise_lo": 1.1e-15, "q_sel_rise_mid": 0.4e-15, "q_sel_rise_hi": -0.8e-15,
     "q_en_rise_lo": 2.5e-15, "q_en_rise_mid": 3.1e-15, "q_en_rise_hi": 4.2e-15, "q_pre_fall": -11e-15,
     "pc_vos_lo": -2e-3, "pc_vos_mid": 1e-3, "pc_vos_hi": 3e-3, "pc_gm": 1.2e-4, "pc_i_up": 2e-5,
-    "pc_i_down": 1.8e-5, "q_pc_fall": -0.8e-15,
+    "pc_i_down": 1.8e-5, "q_pc_fall": -0.8e-15, "q_sense_cold": -30e-15,
     "r_vpre": 6.4e3, "c_vpre": 9.8e-12, "i_vpre": 38e-6, "v_rest_entry": 0.036, "v_rest_bus": 0.066,
 }
 
@@ -277,6 +277,16 @@ def test_checked_passes_a_plausible_set():
 def test_checked_catches_a_lost_factor(name, factor):
     with pytest.raises(ValueError):
         char_storage.checked(dict(GOOD, **{name: GOOD[name] * factor}))
+
+
+def test_checked_catches_ctrl_without_its_smoothing_capacitor():
+    with pytest.raises(ValueError):
+        char_storage.checked(dict(GOOD, c_ctrl=36e-15))
+
+
+def test_checked_catches_a_first_sense_charge_of_the_wrong_scale():
+    with pytest.raises(ValueError):
+        char_storage.checked(dict(GOOD, q_sense_cold=-0.3e-12))
 
 
 def test_checked_missing_or_not_finite():

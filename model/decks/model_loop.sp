@@ -39,5 +39,5 @@ NLOOP  sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 preset ota_en
 pre_osdi wanlock.osdi
 tran 0.2n 7.7u 0 0.5n
 write model_loop.raw v(residual) v(fb_amp) v(ctrl) v(bus) v(sel0) v(sel1) v(sel2) v(sel3)
-+ v(sel4) v(sel5) v(sel6) v(sel7) v(preset) v(ota_en) v(cal_done)
++ v(sel4) v(sel5) v(sel6) v(sel7) v(preset) v(ota_en) v(cal_done) v(held0) v(held3) v(held7) v(precharge)
 .endc

@@ -14,4 +14,5 @@ NLOOP  0 0 0 sel3 0 0 0 sel7 preset ota_en
 pre_osdi wanlock.osdi
 tran 0.1n 1.69u 0 0.2n
 write record_model.raw v(residual) v(fb_amp) v(ctrl) v(bus) v(sel3) v(sel7) v(preset) v(ota_en) v(held3) v(held7)
++ v(precharge)
 .endc

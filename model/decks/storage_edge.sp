@@ -50,8 +50,9 @@ XENB   en_in 0 0 vdd vdd ota_en sky130_fd_sc_hd__buf_2
 XARR   ctrl_array vpre sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 preset vdd 0
 +      entry0 entry1 entry2 entry3 entry4 entry5 entry6 entry7 storage_array
 XPRE   entry0 entry1 entry2 entry3 entry4 entry5 entry6 entry7
-+      0 0 0 0 0 0 0 0 0 ctrl_array ibota vdd 0 precharge
++      0 0 0 0 0 0 0 0 0 ctrl ibota vdd 0 precharge
 XFILT  ctrl ctrl_array 0 sky130_fd_pr__res_high_po W=1 L=25
+XCSM   ctrl 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 XPS    loi_p loi_n loq_p loq_n ctrl vref vlob ibps psp psn vdd 0 phase_shifter
 XCML   psp psn out_p out_n ibcml vdd 0 cml_buffer
 XPA    out_p out_n 0 0 0 0 pa_fb pa_model

@@ -1,0 +1,23 @@
+# First sense of the precharge follower in the model
+
+## 1. Follower on CTRL
+
+The precharge follower drives CTRL, the shifter's and OTA's side of the 8 kOhm filter, and a 0.2 pF MIM capacitor holds CTRL to VSS. The model's follower now compares the sensed entry with CTRL and drives CTRL, and its release charge (q_pc_fall) lands on CTRL. The storage decks copy the core around the filter, so they connect the follower to CTRL and carry the capacitor. The fitted c_ctrl rises from about 36 fF to about 217 fF at the fast corner, and its plausible range is now 150 fF to 500 fF, so that a deck without the capacitor fails.
+
+With only that change (model bench, fast, worktree wt-model2 at fca1323 plus the change, model against schematic transistors with the OTA and array extracted), code 7 held straight after code 0 reads -0.59 deg on the model, against +1.5 deg before, and model.residual_max_deg falls from 1.70 deg to 0.65 deg. The old model drove the bus side through a CTRL of 36 fF, which no longer matches the core. The agreement got worse, from 1.24 deg to 2.60 deg, at the point one loop time constant into the first lock of code 3 (-8.69 deg on the transistors, -11.29 deg on the model).
+
+## 2. Cause
+
+The sense node and the follower's input rest at the entries' rest level (about 20 mV) from the operating point on, which lies below the range the follower's output can reach. The transistor record shows entry 3 falling from 494.0 mV to 476.7 mV during its first sense at 205 ns, while the model's entry stayed at 494.0 mV. Code 3 therefore started its lock 17 mV lower on the transistors, and the time-constant point, read at the transistors' own time, fell in a different part of the lock. Later senses find the follower at a level it follows and move their entry by less than 0.5 mV in the same record (entry 7 at 725 ns and 1565 ns, entry 3 at 1145 ns), although the sense node itself stands up to 190 mV from the new entry.
+
+The same drop, 17.4 mV, appears in a block run of the follower alone, cold, sensing a capacitor of the fitted entry size at the preset level.
+
+## 3. Fix
+
+The storage characterisation runs that block case at the corner (the follower cold, entry 3 at VPRE, SENSE3 and PRECHARGE high for 40 ns, then released) and keeps the entry's charge change as q_sense_cold. The model carries a state that is 0 at the operating point and rises to 1 during the first sense, and takes q_sense_cold from the sensed entry as it rises, so that only the first sense after power-up pays it. The values fitted at each corner are given below.
+
+| Corner | q_sense_cold (fC) |
+|---|---|
+| fast | -32.3 |
+
+The remaining parts that the model leaves out are the share of later senses and the sense switches' leakage, both under 0.5 mV on the record.
