@@ -18,6 +18,16 @@ The storage characterisation runs that block case at the corner (the follower co
 
 | Corner | q_sense_cold (fC) |
 |---|---|
-| fast | -32.3 |
+| fast | -32.6 |
 
-The remaining parts that the model leaves out are the share of later senses and the sense switches' leakage, both under 0.5 mV on the record.
+The model bench with the fix (wt-model2 at 9d2e899, model against schematic transistors with the OTA and array extracted) gave the figures below.
+
+| Corner | Point | Transistors (deg) | Model (deg) |
+|---|---|---|---|
+| fast | one time constant into the lock | -8.69 | -8.59 |
+| fast | end of the lock dwell | -0.75 | -0.65 |
+| fast | code 3 held after code 7 | -0.68 | -0.63 |
+| fast | end of the revisit | -0.75 | -0.65 |
+| fast | code 7 held after code 3 | -0.25 | -0.60 |
+
+This gives model.agreement_deg of 0.348 deg and model.residual_max_deg of 0.649 deg at the fast corner. The worst point is now code 7 held after code 3. Entry 7 moves by -0.3 mV during its second sense on the transistors, which the model leaves out together with the sense switches' leakage.

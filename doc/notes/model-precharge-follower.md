@@ -23,6 +23,8 @@ The sense node's own capacitance, which keeps the entry sensed last and shares i
 
 With the fitted release charge (-0.78 fC at tt) the model bench at 9170d75 gave model.agreement_deg of 0.400 deg and model.residual_max_deg of 1.528 deg at tt. The residual is set by code 7 held straight after code 0, the revisit that the loop sequence gained, where the model holds +1.53 deg even with the bus precharged.
 
-## Fast corner, open
+## Fast corner
 
 At the fast corner the same commit gives model.residual_max_deg of 1.697 deg and model.agreement_deg of 1.244 deg, which fails the 0.5 deg row. The held points agree within 0.44 deg (code 7 held after code 3, -0.096 deg on the transistors and -0.534 deg on the model), but one time constant into the first lock of code 3 the transistors read -10.02 deg and the model -11.26 deg. Before the precharge (6c250f9, no precharge in the core) the same point agreed within 0.05 deg at fast, so the first precharge after the preset phase starts code 3's lock from a different level in the model. That precharge, the sense node and the follower's state before its first use are the first things to compare.
+
+The cause was the follower's first sense after power-up, which took about 32 fC from entry 3 on the transistors and nothing in the model. The model now carries that charge, as described in the note on the first sense of the precharge follower.
