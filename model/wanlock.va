@@ -360,8 +360,11 @@ module wanlock_model(sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, preset, ota
         // first senses an entry, and that first sense takes q_sense_cold
         // from the entry. Later senses find it at a level it follows, and
         // take almost nothing. The rate is written out, not taken from
-        // ddt(), so that it can scale the entry currents.
-        priming = sensing * (1 - V(primed)) / PRIME_TAU;
+        // ddt(), so that it can scale the entry currents. The sense level is
+        // clipped near zero because the tanh tail of an idle line, about
+        // 1e-16 at 1.8 V, would otherwise prime the state at the operating
+        // point.
+        priming = max(sensing - 0.01, 0) / 0.99 * (1 - V(primed)) / PRIME_TAU;
         I(primed) <+ ddt(V(primed)) - priming + PRIME_LEAK * V(primed);
         I(entry0) <+ -sensed[0] / max(sensing, 1e-6) * q_sense_cold * priming;
         I(entry1) <+ -sensed[1] / max(sensing, 1e-6) * q_sense_cold * priming;

@@ -31,3 +31,9 @@ The model bench with the fix (wt-model2 at 9d2e899, model against schematic tran
 | fast | code 7 held after code 3 | -0.25 | -0.60 |
 
 This gives model.agreement_deg of 0.348 deg and model.residual_max_deg of 0.649 deg at the fast corner. The worst point is now code 7 held after code 3. Entry 7 moves by -0.3 mV during its second sense on the transistors, which the model leaves out together with the sense switches' leakage.
+
+## 4. Typical corner, open
+
+The same commit at tt gave model.residual_max_deg of 0.653 deg and model.agreement_deg of 0.721 deg, which fails the 0.5 deg row. One time constant into the lock the transistors read -9.96 deg and the model -10.68 deg. The first sense moved entry 3 by -5.0 mV on the transistors (q_sense_cold fitted at -11.0 fC), but the model's entry did not move. The priming state had already risen at the operating point, because the tanh tail of an idle sense line (about 1e-16 at 1.8 V) outweighed its leak, while at 1.98 V it did not.
+
+Fix: the priming rate uses the sense level less 0.01, clipped at zero. No bench has yet been run on this fix.
