@@ -63,10 +63,10 @@ module wanlock_model(sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, preset, ota
     parameter real win_hi        = 1.701;
     parameter real win_w         = 0.05216     from (0:inf);
     parameter real tau_m         = 1.685e-08   from (0:inf);
-    parameter real v_park        = 0.57;
-    parameter real park_into     = 0;
-    parameter real park_out      = 0;
-    parameter real c_out         = 9.221e-14   from (0:inf);
+    parameter real v_park        = 0.5701;
+    parameter real park_into     = 307.6;
+    parameter real park_out      = 313.9;
+    parameter real c_out         = 9.222e-14   from (0:inf);
 
     // shifter, buffer and PA at code 7: r at CTRL = 0.25 V + k * 25 mV,
     // FB amplitude fa(CTRL - VREF)
@@ -102,46 +102,46 @@ module wanlock_model(sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, preset, ota
     parameter real tau_sh        = 3.495e-09   from (0:inf);
 
     // storage and bus
-    parameter real c_ctrl        = 3.558e-14   from (0:inf);
+    parameter real c_ctrl        = 2.435e-13   from (0:inf);
     parameter real c_bus         = 1.823e-13   from (0:inf);
     parameter real r_filt        = 8500        from (0:inf);
-    parameter real c_entry       = 2.061e-12   from (0:inf);
+    parameter real c_entry       = 2.087e-12   from (0:inf);
     parameter real r_on_lo       = 261         from (0:inf);
-    parameter real r_on_mid      = 367.8       from (0:inf);
+    parameter real r_on_mid      = 367.9       from (0:inf);
     parameter real r_on_hi       = 685         from (0:inf);
     parameter real r_pre         = 372.8       from (0:inf);
     parameter real v_pre         = 0.5324;
     parameter real r_vpre        = 6395        from (0:inf);
     parameter real c_vpre        = 9.836e-12   from (0:inf);
     parameter real i_vpre        = 3.822e-05   from (0:inf);
-    parameter real v_rest_entry  = 0.03559;
-    parameter real v_rest_bus    = 0.06557;
+    parameter real v_rest_entry  = 0.02853;
+    parameter real v_rest_bus    = 0.05399;
     parameter real g_off         = 0           from [0:inf);
-    parameter real g_junction    = 3.307e-12   from (0:inf);
-    parameter real q_sw_lo       = -1.77e-15;
-    parameter real q_sw_mid      = 7.232e-16;
-    parameter real q_sw_hi       = 1.886e-15;
-    parameter real q_sw_bus      = -8.516e-16;
-    parameter real q_en_fall_lo  = 1.4e-15;
-    parameter real q_en_fall_mid = -2.292e-15;
-    parameter real q_en_fall_hi  = -4.059e-15;
-    parameter real q_pre_fall     = 0;
+    parameter real g_junction    = 3.257e-12   from (0:inf);
+    parameter real q_sw_lo       = -1.775e-15;
+    parameter real q_sw_mid      = 7.242e-16;
+    parameter real q_sw_hi       = 1.892e-15;
+    parameter real q_sw_bus      = -8.519e-16;
+    parameter real q_en_fall_lo  = 4.522e-16;
+    parameter real q_en_fall_mid = -2.796e-15;
+    parameter real q_en_fall_hi  = -4.463e-15;
+    parameter real q_pre_fall     = -1.117e-14;
 
     // precharge follower: bus driven to the sensed entry plus its offset
-    parameter real pc_vos_lo      = 0;
-    parameter real pc_vos_mid     = 0;
-    parameter real pc_vos_hi      = 0;
-    parameter real pc_gm          = 1e-4      from (0:inf);
-    parameter real pc_i_up        = 2e-5      from (0:inf);
-    parameter real pc_i_down      = 2e-5      from (0:inf);
-    parameter real q_pc_fall      = 0;
-    parameter real q_sense_cold   = 0;
-    parameter real q_sel_rise_lo  = 0;
-    parameter real q_sel_rise_mid = 0;
-    parameter real q_sel_rise_hi  = 0;
-    parameter real q_en_rise_lo   = 0;
-    parameter real q_en_rise_mid  = 0;
-    parameter real q_en_rise_hi   = 0;
+    parameter real pc_vos_lo      = 0.003281;
+    parameter real pc_vos_mid     = 0.0003337;
+    parameter real pc_vos_hi      = -0.001714;
+    parameter real pc_gm          = 0.0001104      from (0:inf);
+    parameter real pc_i_up        = 6.144e-05      from (0:inf);
+    parameter real pc_i_down      = 6.963e-05      from (0:inf);
+    parameter real q_pc_fall      = -4.137e-17;
+    parameter real q_sense_cold   = -1.126e-14;
+    parameter real q_sel_rise_lo  = 1.251e-16;
+    parameter real q_sel_rise_mid = 1.254e-16;
+    parameter real q_sel_rise_hi  = 1.209e-16;
+    parameter real q_en_rise_lo   = 3.758e-15;
+    parameter real q_en_rise_mid  = 1.274e-15;
+    parameter real q_en_rise_hi   = 1.732e-17;
 
     // ------------------------------------------------------------------------
     // Constants of the formulation

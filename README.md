@@ -82,6 +82,8 @@ make long    # long model records, outside CI (about 25 minutes)
 make flow    # the sequencer's stock OpenROAD flow alone
 make plots   # datasheet curves from a signoff run, make pictures the layouts
 make crossed # short benches at the crossed corners, outside CI
+make history-seeds    # history bench with 40 mismatch seeds at slow, outside CI
+make history-sources  # rewrite the history bench's logic sources from the RTL
 ```
 
 `.ci/run` installs the Debian packages and runs `make test`. signoff/pending lists every row that is not met yet, with its best figure, and CI prints it.
