@@ -272,8 +272,10 @@ The table below lists every finding.
        on a 2-core machine.
      - serious
      - The history bench locks and revisits only codes 0, 3 and 7, two
-       seeds run in CI and 40 in a make target, and the model fault reruns
-       only the short model bench.
+       seeds run in CI and 40 in a make target. The model bench stays whole,
+       because both locked model rows take their figures from one bench
+       name, which the model fault reruns (design note on the model bench
+       split).
      - CPU time of CI against the run before this work, in the README.
    * - R20
      - A core configuration fails LVS on the ideal route estimates.

@@ -8,7 +8,7 @@ The history bench (benches/history.sp, typical corner, OTA and array extracted) 
 | the same, only visits with their own CODE edge | 64.4 ns | code 0 revisited: the bus sat 1.4 deg off the entry's phase until the select, from the follower's offset (3 mV) and the release charge (2.8 mV on CTRL) |
 | cascoded mirror, 20 uA, dummy on the drive switch | 63.3 ns | code 0 revisited: the select edge dips the phase by 0.8 deg for about 3 ns, on top of a 0.15 deg precharge error |
 | 0.2 pF on CTRL, follower on the bus | 28.9 ns | the follower charging CTRL through the 8 kOhm filter |
-| 0.2 pF on CTRL, follower on CTRL, 40 uA tail (kept) | 18.9 ns at tt, 66.7 ns at slow | at slow, code 0 revisited: a select dip of 0.8 deg on a 0.45 deg precharge error |
+| 0.2 pF on CTRL, follower on CTRL, 40 uA tail (kept) | 18.9 ns at tt, 16.7 ns at fast, 66.7 ns at slow (CI run of fc923e1) | at slow, code 0 revisited: a select dip of 0.8 deg on a 0.45 deg precharge error |
 
 The first cause was in the measure. The lock of code 7 follows its own preset with no change of code, so it has no CODE edge of its own. A visit is now judged only when a CODE edge lies within 100 ns before its select.
 
