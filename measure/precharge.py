@@ -19,7 +19,8 @@ def settle_time(time, values, start, end, band):
     if not start < end:
         raise ValueError("start must lie before end")
     target = hold.value_at(time, values, end)
-    hold.value_at(time, values, start)
+    if start < time[0]:
+        raise ValueError("start lies before the record")
     inside = (time >= start) & (time <= end)
     outside = np.nonzero(inside & (np.abs(values - target) > band))[0]
     if outside.size == 0:

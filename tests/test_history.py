@@ -132,6 +132,8 @@ def test_precharge_settle_garbled():
         precharge.settle_time(time, np.zeros(101), 80e-9, 20e-9, 2.5e-3)
     with pytest.raises(ValueError):
         precharge.settle_time(time, np.zeros(101), 20e-9, 200e-9, 2.5e-3)
+    with pytest.raises(ValueError):
+        precharge.settle_time(time + 30e-9, np.zeros(101), 20e-9, 80e-9, 2.5e-3)
 
 
 def test_select_step_outside_record_fails():
