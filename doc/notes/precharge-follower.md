@@ -1,6 +1,6 @@
 # Precharge follower: sense charge and low-end offset
 
-The precharge bench (benches/precharge.sp, schematic, typical corner) precharges the bus from entry 0 to entry 7 and back across the whole write window, 0.30 V to 0.75 V, and reads the bus against the entry at release and the entry's step when its select closes. Three sizings were run before the one in cells/precharge.spice.
+The precharge bench (benches/precharge.sp at the typical corner, the follower a schematic, the OTA and the array extracted) precharges the bus from entry 0 to entry 7 and back across the whole write window, 0.30 V to 0.75 V, and reads the bus against the entry at release and the entry's step when its select closes. The sizings below were run on the way to the one in cells/precharge.spice.
 
 | Sizing | Entry lost to the sense node | Bus less entry at release, 0.75 V / 0.30 V | Entry step at the select | Precharge settling |
 |---|---|---|---|---|
