@@ -83,8 +83,9 @@ A time budget here is a ratio of two runs on the same machine in one session, be
 |---|---|---|
 | b31cf08, before the precharge and the history bench | 141.6 CPU minutes (8496 s) | 39.2 minutes |
 | fc923e1 | 260.9 CPU minutes (15655 s) | 67.8 minutes |
+| 1aef40f, the same circuits and benches | 237.8 CPU minutes (14269 s) | 44.4 minutes |
 
-The ratio is 1.84, against an aim of at most 1.25, so the aim is not met. The run of fc923e1 shared the machine with the 40-seed history run, and that of b31cf08 with up to three single-thread simulations of other work, so neither was alone. The extra cost is the loop bench's longer record and precharge (about 22 CPU minutes a corner against 14.7), the history bench (five runs of about 11 to 13 CPU minutes) and the model bench's longer record and new characterisation decks, which the model fault runs again at every corner. The model bench could not be split so that the fault reruns only its short part, because both locked model rows take their figures from the one bench (design note on the model bench split). On a 2-core machine the whole .ci/run would take about 2.2 hours at this cost, past CI's two-hour limit.
+The ratio is 1.68 (1aef40f) to 1.84 (fc923e1), against an aim of at most 1.25, so the aim is not met. The run of 1aef40f had the machine to itself, that of fc923e1 shared it with the 40-seed history run, and that of b31cf08 with up to three single-thread simulations of other work. Both later runs gave the same figure for every row. The extra cost is the loop bench's longer record and precharge (about 22 CPU minutes a corner against 14.7), the history bench (five runs of about 11 to 13 CPU minutes) and the model bench's longer record and new characterisation decks, which the model fault runs again at every corner. The model bench could not be split so that the fault reruns only its short part, because both locked model rows take their figures from the one bench (design note on the model bench split). On a 2-core machine of the same speed the whole .ci/run would take about two hours at this cost, at CI's limit.
 
 ## 3. Use
 
