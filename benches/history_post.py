@@ -64,7 +64,11 @@ def main():
     def held_of(rise):
         return loop.residual(time, feedback, reference, rise, loop.SETTLE_WINDOW)
 
-    settles = history.settle_times(edges, visits, track_of, held_of)
+    try:
+        settles = history.settle_times(edges, visits, track_of, held_of)
+    except ValueError as error:
+        fail_all(str(error))
+        return
     for code, edge, seconds in settles:
         print("  code %d from the CODE edge at %.1f ns settles in %.2f ns" % (code, edge * 1e9, seconds * 1e9))
     print("residual_max_deg = %.4f" % codes.worst(figures, JUDGED))

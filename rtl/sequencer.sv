@@ -11,10 +11,10 @@ module sequencer #(
     // Code 3 locks with a time constant near 60 ns, so 20 cycles (400 ns)
     // take a 10 degree preset error well below 0.1 degree.
     parameter int LOCK_CYCLES        = 20,
-    // A revisit shares the 150 fF bus with the 2 pF entry and moves it by
-    // about 7% of their difference. 15 cycles (300 ns, five time constants
-    // of code 3) of refresh restore the entry before the next code may take
-    // the bus.
+    // A revisit moves its entry by the select and enable edges and by the
+    // precharge follower's offset. 15 cycles (300 ns, five time constants of
+    // code 3) of refresh restore the entry before the next code may take the
+    // bus.
     parameter int MIN_REFRESH_CYCLES = 15,
     // 32 us at 50 MHz. The extracted droop at the fast corner, sense switch
     // included, is 0.0917 deg in 20 us, and the droop line of the budget is
