@@ -55,8 +55,9 @@ xarr bus vpre sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 preset vdd 0
 +    entry0 entry1 entry2 entry3 entry4 entry5 entry6 entry7 storage_array
 
 * Each held entry also leaks through its precharge sense switch, which is
-* off with its far side on the follower's input. That node keeps the entry
-* sensed last, taken here at the other end of the window, as the bus is.
+* off. Its far side is held here at the bus, at the other end of the
+* window. In the core it is the follower's input, which sits near ground
+* between senses, so an entry there droops faster than this bench shows.
 xss0 entry0 0 bus 0 sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.12 AS=0.12 PD=1.42 PS=1.42
 xss1 entry1 0 bus 0 sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.12 AS=0.12 PD=1.42 PS=1.42
 

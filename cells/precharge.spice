@@ -23,8 +23,9 @@ XID   DRIVE     VSS VSS VDD VDD HOLD  sky130_fd_sc_hd__inv_1 $ one dummy gate, l
 * Sense switches
 * ----------------------------------------------------------------------------
 * The switches sit here, at the follower's input, so the node they share
-* holds only their drains and one gate. It keeps the entry sensed last and
-* gives a share of it to the next, which a long sense line would make large.
+* holds only their drains and one gate. It keeps what the last release left
+* on it and gives a share of that to the next entry sensed, which a long
+* sense line would make large.
 XSS0  ENTRY0 GS0 SENSE VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.12 AS=0.12 PD=1.42 PS=1.42 $ smallest, conducts to 0.75 V at slow
 XSS1  ENTRY1 GS1 SENSE VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.12 AS=0.12 PD=1.42 PS=1.42 $ smallest, conducts to 0.75 V at slow
 XSS2  ENTRY2 GS2 SENSE VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.12 AS=0.12 PD=1.42 PS=1.42 $ smallest, conducts to 0.75 V at slow
@@ -46,9 +47,13 @@ XMCB  VCN   VCN   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4  L=2 AD=1.16 AS=1.16 P
 * ----------------------------------------------------------------------------
 * Follower
 * ----------------------------------------------------------------------------
-* The output stays in its own loop while released, so the next precharge
-* starts from the last level and not from a rail. The pair sits in its own
-* well on the tail: its gate-to-body charge in weak inversion would
+* When SENSE and PRECHARGE fall together, the sense switch's turn-off charge
+* takes the sense node down, and the pair's gate, bootstrapped to its own
+* tail, takes the tail with it, until the output bottoms out at the foot of
+* its range. The sense node then sits near ground between senses, so the
+* next precharge starts from there and not from the last level, and every
+* held entry leaks toward it through its off sense switch. The pair sits in
+* its own well on the tail: its gate-to-body charge in weak inversion would
 * otherwise be taken from each newly sensed entry. The mirror is cascoded
 * because its output follows the entry across the window while its diode
 * does not, and that difference set the precharge error.

@@ -16,7 +16,8 @@ from the review of the drawn core, and D1 to D5 are findings of that work
 which changed the architecture. H1 to H4 come from runs of the landed design
 on cases its own benches did not hold (the worst code history, mismatch of
 the whole loop, a wider PA), and R16 to R20 from the review of the plan that
-answered them. The figures in D1 to D5 come from runs of this
+answered them. C1 collects datasheet statements found wider than the
+circuit. The figures in D1 to D5 come from runs of this
 project, and the design note on each names its bench, its corner and whether
 the OTA and the storage array were extracted.
 
@@ -239,8 +240,8 @@ The table below lists every finding.
      - Nothing bounded the time between visits of an entry, which drifts
        3.1 deg to 4.4 deg in 1 ms at the fast corner.
      - moderate
-     - The datasheet states the longest revisit interval at 85 C, and the
-       sequencer raises STALE past MAX_AGE_CYCLES.
+     - The sequencer raises STALE past MAX_AGE_CYCLES, set from the droop
+       bench (see C1).
      - STALE checks in the Icarus testbench and in the sequencer bench
        around the model (row sequencer_bench).
    * - R16
@@ -255,8 +256,7 @@ The table below lists every finding.
      - serious
      - Budget per corner with the fitted null and a droop line of 0.15 deg
        at fast, history_max at 1.5 deg.
-     - Row history_max at every corner and the revisit interval in the
-       datasheet.
+     - Row history_max at every corner.
    * - R18
      - A sense line along the row keeps the last sensed entry and shares
        about 21 fF of it into the next.
@@ -283,3 +283,10 @@ The table below lists every finding.
      - The route estimates leave the core for a wrapper on the bench side
        when the core is assembled.
      - Not built yet. The core assembly is listed as pending.
+   * - C1
+     - Datasheet too wide: shifter lag at sf, 1.62 V, -40 C; codes under
+       200 mV at slow; droop taken with the sense node at the bus, not near
+       ground as in the core.
+     - minor
+     - Claims narrowed, interval withdrawn.
+     - None.

@@ -16,9 +16,12 @@ module sequencer #(
     // code 3) of refresh restore the entry before the next code may take the
     // bus.
     parameter int MIN_REFRESH_CYCLES = 15,
-    // 32 us at 50 MHz. The extracted droop at the fast corner, sense switch
-    // included, is 0.0917 deg in 20 us, and the droop line of the budget is
-    // 0.15 deg, which it reaches after 32.7 us.
+    // 32 us at 50 MHz, from the droop bench at the fast corner: 0.0917 deg
+    // in 20 us with each sense switch's far side held at the bus, which
+    // reaches the budget's 0.15 deg droop line after 32.7 us. In the core
+    // that side is the precharge follower's sense node, which sits near
+    // ground between senses, so an entry droops faster there and this count
+    // does not bound the time to the droop line.
     parameter int MAX_AGE_CYCLES     = 1600
 ) (
     input  logic       CLK,

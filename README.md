@@ -42,7 +42,7 @@ The figures below come from the signoff run of commit fc923e1 in a clean clone, 
 | lock_time, 30 deg step at code 7 | at most 600 ns | 231 ns | slow | extracted | met |
 | lock_overshoot | at most 20% | 10.9% | slow | extracted | met |
 | loop_stability, every corner | at most 20% | 10.9% | slow | extracted | met |
-| hold_droop, 20 us at 85 C | at most 1 deg | 0.092 deg | fast | extracted | met |
+| hold_droop, 20 us at 85 C, sense switch's far side held at the bus (larger in the core, datasheet section 5.5) | at most 1 deg | 0.092 deg | fast | extracted | met |
 | shifter_range | at least 45 deg | 53.9 deg | fast | schematic | met |
 | shifter_amplitude | at most 3.5 dB | 0.55 dB | slow | schematic | met |
 | supply_current | at most 5 mA | 3.00 mA | tt | extracted | met |

@@ -4,7 +4,7 @@ AM-PM self-calibration loop for a digital polar switched-capacitor PA, SKY130, 0
 
 ## 1. Description
 
-Wanlock holds the residual AM-PM of a digital polar switched-capacitor PA below 3 degrees at every amplitude code, with no trim. A passive switching-quad detector compares the attenuated PA output (FB) with the reference LO. A current-limited folded-cascode OTA charges the one entry of an eight-entry MIM storage array that the 3-bit amplitude code selects, and the selected entry sets the CTRL voltage of a Gilbert-cell vector-sum phase shifter. A CML buffer drives the PA. Each code keeps its own correction. At a code change a follower first precharges the bus to the next entry's voltage while every select is open, so the entry takes over a bus that already holds its own correction and keeps it whatever code came before. A SystemVerilog sequencer presets the array and locks the codes one by one at start-up, then follows the amplitude code with a minimum refresh.
+Wanlock holds the residual AM-PM of a digital polar switched-capacitor PA below 3 degrees at every amplitude code with at least 200 mV of feedback (codes 3 to 7 of the bench PA), with no trim. Codes with less feedback are not held to this limit, and were seen above 3 deg at the slow corner. A passive switching-quad detector compares the attenuated PA output (FB) with the reference LO. A current-limited folded-cascode OTA charges the one entry of an eight-entry MIM storage array that the 3-bit amplitude code selects, and the selected entry sets the CTRL voltage of a Gilbert-cell vector-sum phase shifter. A CML buffer drives the PA. Each code keeps its own correction. At a code change a follower first precharges the bus to the next entry's voltage while every select is open, so the entry takes over a bus that already holds its own correction and keeps it whatever code came before. A SystemVerilog sequencer presets the array and locks the codes one by one at start-up, then follows the amplitude code with a minimum refresh.
 
 The loop runs from a 1.62 V to 1.98 V supply over -40 C to 85 C. It is built from hand-written SPICE on the SKY130 kit. The OTA and the storage array are drawn and simulated from their extraction, and the other blocks are schematics with estimated wire loads.
 
@@ -69,7 +69,7 @@ The IP is specified over the conditions below. Every figure in this datasheet co
 
 The carrier is 0.9 GHz. The bench PA has a code-dependent phase (-20 deg at code 0 to 0 deg at code 7) and amplitude (60 mV times the code plus one), a 200 fF input per side and a 50 ohm feedback path, as benches/pa_model.spice defines it. The reference LO phase is set once, at the typical corner, and the loop locks where FB lags REF_P by 90 degrees.
 
-The IP supports any PA whose per-code corrections lie within plus and minus 45 deg of the shifter's centre and whose codes differ by up to 40 deg from one another, which covers the 30 deg span of initial distortion of the seed design ("A Self-Calibration SCPA With Storage Capacitor Array Supporting 64-/256-/1024-QAM", section III.E). The specification rows are taken on the bench PA. A second bench case, the wide PA, has the same amplitudes and the phases below, 40 deg from code 0 to code 7.
+At tt, ss and ff transistors over the supply and temperature range, the IP supports any PA whose per-code corrections lie within plus and minus 45 deg of the shifter's centre and whose codes differ by up to 40 deg from one another, which covers the 30 deg span of initial distortion of the seed design ("A Self-Calibration SCPA With Storage Capacitor Array Supporting 64-/256-/1024-QAM", section III.E). With sf transistors at 1.62 V and -40 C the shifter's lag side falls short of 45 deg, and a correction of 40 deg of lag fails there. The specification rows are taken on the bench PA. A second bench case, the wide PA, has the same amplitudes and the phases below, 40 deg from code 0 to code 7.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
@@ -95,7 +95,7 @@ The rows of the specification are listed below. A row's netlist is extracted whe
 | lock_time, 30 deg step at code 7 | at most 600 ns | 231.1 ns | slow | | extracted | met |
 | lock_overshoot | at most 20% | 10.87% | slow | | extracted | met |
 | loop_stability, every corner | at most 20% | 10.87% | slow | 9.63 to 10.87 | extracted | met |
-| hold_droop, 20 us at 85 C | at most 1 deg | 0.0917 deg | fast | | extracted | met |
+| hold_droop, 20 us at 85 C, sense switch's far side held at the bus (larger in the core, section 5.5) | at most 1 deg | 0.0917 deg | fast | | extracted | met |
 | shifter_range | at least 45 deg | 53.92 deg | fast | 53.92 to 55.13 | schematic | met |
 | shifter_amplitude | at most 3.5 dB | 0.553 dB | slow | 0.283 to 0.553 | schematic | met |
 | supply_current | at most 5 mA | 3.004 mA | tt | | extracted | met |
@@ -206,11 +206,11 @@ The two mismatch seeds of CI give 0.504 deg and 1.561 deg at slow. The 40-seed r
 
 Before the precharge, four seeds of the whole loop at slow on the bench PA gave a worst window of 1.76 deg on average with a sigma near 0.5 deg, a mean plus three sigma of about 3.3 deg (Wanlock architecture, section 9).
 
-An entry that is not visited drifts toward the rest level of its switch junctions. The extracted droop bench, which holds each entry with its switch and its sense switch, moves an entry by 0.0917 deg in 20 us at the fast corner, so the budget's droop line of 0.15 deg is reached after 32.7 us at 85 C. That is the longest interval between two visits of one code. MAX_AGE_CYCLES is 1600 (32 us), and STALE rises when an entry has gone longer without a refresh.
+An entry that is not visited drifts toward the rest level of its switch junctions. The extracted droop bench holds each entry with its switch and its sense switch, with the sense switch's far side held at the bus level. It moves an entry by 0.0917 deg in 20 us at the fast corner, at which rate the budget's droop line of 0.15 deg would be reached after 32.7 us at 85 C. In the core the far side of every sense switch is the precharge follower's sense node, which sits near ground between senses, so every held entry also leaks toward ground through its off sense switch and the droop there is larger. No bench of the project measures the droop with the sense node as the core leaves it. MAX_AGE_CYCLES is 1600 (32 us), set from the droop bench's figure, and STALE rises when an entry has gone longer without a refresh.
 
 ### 5.6 Lock after a step, shifter and hold
 
-The curves below come from the same run. After a 30 deg step of the PA phase at code 7 the loop settles within 1 deg in 231.1 ns at the slow corner, with 10.87% overshoot and 0.02 deg left against the phase before the step. The shifter covers 53.9 deg to 55.1 deg on each side of VREF, with 0.28 dB to 0.55 dB of amplitude variation over plus and minus 45 deg. A deselected entry at 85 C moves by 0.23 mV to 0.25 mV in 20 us (0.084 deg to 0.092 deg at 365 deg/V).
+The curves below come from the same run. After a 30 deg step of the PA phase at code 7 the loop settles within 1 deg in 231.1 ns at the slow corner, with 10.87% overshoot and 0.02 deg left against the phase before the step. The shifter covers 53.9 deg to 55.1 deg on each side of VREF, with 0.28 dB to 0.55 dB of amplitude variation over plus and minus 45 deg. A deselected entry at 85 C moves by 0.23 mV to 0.25 mV in 20 us (0.084 deg to 0.092 deg at 365 deg/V) with its sense switch's far side held at the bus. In the core that side is the follower's sense node, which sits near ground between senses, so the droop there is larger (section 5.5).
 
 ![30 deg step at code 7, slow corner](img/step_slow.png)
 
@@ -438,9 +438,9 @@ The long records run on the model outside CI (`make long`), each with the parame
 | Record | Corner | Length | Result |
 |---|---|---|---|
 | random codes at the shortest refresh | tt | 2101 code changes, 761 us, CODE_IN from a seeded generator (seed 1) | residual of codes 3 to 7: held windows at most 1.42 deg (mean 0.55 deg, 1323 windows), end of refresh at most 0.51 deg |
-| hold of every entry, refresh disabled | fast | 1 ms after calibration | every entry drifts by 3.07 deg to 3.36 deg, against no limit; the hold droop row allows 1 deg in 20 us, and the drift is 0.066 deg to 0.067 deg per 20 us |
+| hold of every entry, refresh disabled | fast | 1 ms after calibration | every entry drifts by 3.07 deg to 3.36 deg, against no limit; the hold droop row allows 1 deg in 20 us, and the drift is 0.066 deg to 0.067 deg per 20 us; the model's leakage is fitted on the array alone against a bus at the other window end, and leaves out the precharge sense switches, through which an entry of the core also leaks toward the follower's sense node near ground (section 5.5) |
 
-The hold record shows that an entry left without refresh for 1 ms at 85 C moves by about 3 deg, at the edge of the residual budget, so the sequencer's refresh is needed. In operation the selected entry is refreshed continuously, the others are visited whenever their code is asked for, and STALE tells the transceiver when one has gone longer than the revisit interval of section 5.5.
+The hold record shows that, in the model, an entry left without refresh for 1 ms at 85 C moves by about 3 deg, at the edge of the residual budget, so the sequencer's refresh is needed. In operation the selected entry is refreshed continuously, the others are visited whenever their code is asked for, and STALE tells the transceiver when one has gone longer than MAX_AGE_CYCLES (section 6.2) without a refresh.
 
 ![Histogram of the residual phase in the long random record, model, typical corner](img/long_histogram.png)
 
@@ -492,7 +492,7 @@ Under the Q-cell fault the model bench fits the reversed slope from the shifter'
 
 ### 9.4 Crossed corners
 
-Each block's short bench was also run outside CI at the crossings that the specification's ranges allow (doc/crossed-corners.md). Every row holds at every crossing except the margin on the detector's null, which reaches -0.76 deg at fast transistors and cold against 0.5 deg (schematic, runs of 9cab2d0). The offset row itself holds there, and the miss is listed as pending.
+Each block's short bench was also run outside CI at the crossings listed in Crossed corners, section 1. Every row holds at every crossing listed there except the margin on the detector's null, which reaches -0.76 deg at fast transistors and cold against 0.5 deg (schematic, runs of 9cab2d0). The offset row itself holds there, and the miss is listed as pending. Those crossings hold sf transistors only at 1.80 V and 27 C, and none of them ran the whole loop. With sf transistors at 1.62 V and -40 C, with typical or high resistors and capacitors, the core fails: the shifter's lag side falls short of 45 deg, and a correction of 40 deg of lag from the shifter's centre drives CTRL to its rail (Crossed corners, section 1). sf is not a corner that the specification names, and the circuit is unchanged for it.
 
 ### 9.5 Open items
 
